@@ -1,0 +1,129 @@
+Design review findings
+======================
+
+The plan was reviewed twice before and during the first circuit. The first review
+found R1 to R10. The second review, done by reading the plan and the specification
+with nothing simulated, found S1 to S5. Every case below held for the plan as it
+stood. The table gives the failing case, its severity, the fix and the test or run
+that covers it. Where nothing covers a case yet, the reason is given and the part
+stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The kit's fs corner has the slow nfet and the fast pfet. With sf cold and
+       fs hot, the hardest write (fs cold) and the weakest hold (sf hot) were
+       never simulated.
+     - rows check the wrong thing
+     - sf runs at 85 C and fs at 0 C.
+     - function, half-select and write rows at fs and sf (corner table of the limits)
+   * - R2
+     - Back-to-back writes of 0000 to word (r,0) and 1111 to word (r,1). The input
+       latches opened as wl_en fell, so din moved while WWL of column 0 was still
+       high at the far end.
+     - breaks function
+     - The input latches open only when precharge starts, after both replica far
+       ends are low. A data or column edge while any WWL is high counts as an error.
+     - ``pattern.order_data_ns`` in pattern and pattern_low, every corner
+   * - R3
+     - A chain started by wl_en shrinks at fs hot while the WL driver does not,
+       which left 188 mV of split on 20 fF.
+     - no margin
+     - The chain starts at the far end of a replica wordline, so the window opens
+       when the bitline moves.
+     - ``pattern.split_mv`` at every read (S1); the model's split is not built yet
+   * - R4
+     - The run count was understated, and a 256-cycle run with body resistors can
+       take 20 to 50 minutes.
+     - CI over time
+     - Pattern benches set ``minutes``, the column-decoder fault aims at
+       function_tt alone, and the wall time of each run is recorded.
+     - wall time of ``.ci/run`` in every closing note
+   * - R5
+     - The model had no output-buffer term, took the clock path from nowhere and
+       counted the split window from wl_en.
+     - misses a limit
+     - Every term is simulated at the corner, and the window runs from the far-end
+       WL to SAE.
+     - not built yet: the model stands in ``signoff/pending``
+   * - R6
+     - The model was held to the transistors only at full speed and at each
+       corner's own temperature.
+     - row checks the wrong thing
+     - model_agreement at 0 and 85 C, and model_agreement_low for the
+       low-voltage mode.
+     - not built yet: the model stands in ``signoff/pending``
+   * - R7
+     - One model bench served a row with samples and one without, so the sigmas
+       were 0 and the failure term divided by zero.
+     - false failure
+     - Two benches, ``model`` without mismatch and ``model_fail`` under the
+       sampled row, which fails on a zero sigma.
+     - not built yet: both stand in ``signoff/pending``
+   * - R8
+     - The orders "precharge only after WL and WWL are low" and "WL only after the
+       bitlines are precharged" were measured but held by no row.
+     - a margin lost unseen
+     - The pattern benches count every negative order margin as an error.
+     - ``pattern.order_precharge_ns`` and ``pattern.order_wordline_ns``; the
+       logic bench and its controller fault are not built yet
+   * - R9
+     - rsnm and wm decks that read {vlow} would run at 1.4 V at tt and 1.5 V at
+       ff while their rows name 1.3 V.
+     - limit judged at the wrong supply
+     - rsnm, wm and access_low feed the circuit from {vdd}, which their rows set
+       to 1.3 V. Only pattern_low reads {vlow}.
+     - rsnm, write_margin and access_1v3 rows
+   * - R10
+     - Only column 4b+0 is the drawn core, and a read whose data equals the last
+       one does not move dout.
+     - access row measures the wrong column
+     - The access benches read word 0 of the top row, at bit 3, with data
+       alternating so that dout rises and then falls.
+     - access and access_low benches
+   * - S1
+     - No binding row holds the split at SAE. A chain that fires 50 ps after the
+       bitline moves gives 40 mV, still read correctly without mismatch, while the
+       access rows reward the short chain.
+     - misreads untrimmed
+     - The pattern benches measure the sense-pair split at every SAE rise, scale it
+       by one minus three sigma over mean of the cell read current, and count
+       anything below 200 mV as an error.
+     - ``pattern.split_mv`` and ``pattern.errors``, every corner, both modes
+   * - S2
+     - Checkerboard data depends only on the parity of row and column, so a mux
+       that ignores addr[1], rows two apart or swapped data bits all pass.
+     - half the memory unreadable, unseen
+     - After the checkerboard, the pattern writes 1, 2, 4, 8, E, D and B to
+       addresses 0, 1, 2, 4, 8, 16 and 32 and reads all seven back.
+     - ``pattern.read_errors``, part of ``pattern.errors``
+   * - S3
+     - The write driver has only NMOS pull-downs, so the other bitline floats and
+       is discharged by the side holding 0. A DC write-margin sweep that holds it
+       at vdd credits help that the macro lacks.
+     - margin overstated
+     - The write margin is a transient with the real write driver, precharge off
+       and the other bitline floating on its column capacitance.
+     - write_margin row (wm bench)
+   * - S4
+     - After a write nothing tells the controller that WL and WWL are low, so the
+       order rests on a gate delay that the routed controller can change.
+     - write undone by precharge
+     - Replica WL and WWL lines move in every access, and pre_n falls, and the
+       latches open, only when both far ends are low.
+     - ``pattern.order_precharge_ns`` and ``pattern.order_data_ns``
+   * - S5
+     - The replica wordline has no read signal, so SAE can fire in a write and
+       dout take the written data.
+     - dout corrupted
+     - A latched read flag (rd), stable for the whole access, gates the chain.
+       The pattern bench counts any SAE rise or dout edge in a write as an error.
+     - ``pattern.sae_in_write`` and ``pattern.dout_moves_in_write``, part of
+       ``pattern.errors``
