@@ -2,9 +2,9 @@
 .include ../spice/bhars_cell.spice
 .include ../spice/bhars_column.spice
 
-* Read current spread (sigma/mean) of one cell, from cell_read with 30 samples
+* Read current spread (sigma/mean) of one cell: 0.16 from cell_read with 30 samples
 * at ss 1.3 V. The weakest cell reads with the mean less 3 sigma.
-.param read_spread=0.1
+.param read_spread=0.16
 
 * one read path on its own supply
 .subckt read_path vdd vss speed wl_in meter sae dout sbl sblb wl rwl vsupply=1.8

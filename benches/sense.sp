@@ -21,7 +21,7 @@ csblb sblb vss 2f
 
 * cell-like read stacks, BL in cycle 1 and BLB in cycles 0 and 2
 * The stack stays on through the sense, as a cell does under WL. The search
-* turns the stack on during precharge and puts 1 Mohm under it, so the split
+* turns the stack on during precharge and puts 300 kohm under it, so the split
 * grows slowly from the end of precharge with no charge sharing step.
 vwla wla_src 0 pwl(0 0 {10n+trise} 0 {10.1n+trise} {vdd} 17.5n {vdd} 17.6n 0)
 rwla wla_src wla 1k
@@ -49,11 +49,13 @@ cdout dout vss 10f
 .tran 5p 30n
 
 .control
+* Declare every vector used across runs here, because a vector made after a
+* run belongs to that run's plot and is gone after the next one.
 let half = 0
 let target = 0.2
 let errors = 0
 let n = 0
-let delay = 0.3e-9
+let delay = 0
 let split = 0
 let rate = 0
 let buffer = 0
@@ -111,15 +113,15 @@ echo "errors = $&errors"
 echo "sae_dout_ns = $&sae_dout_ns"
 
 * calibrate a slow discharge that starts with precharge off
-alterparam rser = 1meg
+alterparam rser = 300k
 alterparam trise = 0
 alterparam tw = 3.8n
 reset
 run
 let diff = v(sblb) - v(sbl)
-meas tran tlow when diff=0.05 td=13n
-meas tran thigh when diff=0.1 td=13n
-let rate = 0.05/(thigh - tlow)
+meas tran tlow when diff=0.025 td=13n
+meas tran thigh when diff=0.05 td=13n
+let rate = 0.025/(thigh - tlow)
 let start = thigh - 13.5e-9 - buffer
 echo "slow discharge $&rate V/s"
 
@@ -130,7 +132,7 @@ let smallest = target
 let n = 0
 while n < 8
   let try = (low + high)/2
-  let delay = start - (0.1 - try)/rate
+  let delay = start - (0.05 - try)/rate
   alterparam tw = $&delay
   reset
   run

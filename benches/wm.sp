@@ -56,6 +56,8 @@ csblb sblb vss 6f
 save v(xcol.xr15.q) v(xcol.xr15.qb)
 
 * bisect the level, keeping the highest one that fails
+* The margin is vdd minus that level, the word-line write trip point of "Stable, Low Power
+* and Bit-Interleaving Aware SRAM Memory for Multi-Core Processing Elements", section 4.1.
 let failing = 0
 let passing = supply
 let step = 0

@@ -70,7 +70,7 @@ def lobes(sweep, first, second):
     """Side of the largest square in each lobe, upper-left first.
 
     The first curve is y = first(x) and the second, mirrored, is x = second(y).
-    Every square's diagonal lies on a line y = x + c, so the side is the x distance
+    A square's diagonal lies on a line y = x + c, and its side is the x distance
     between the two crossings of that line."""
     check_curve(sweep, first, "a")
     check_curve(sweep, second, "b")

@@ -38,8 +38,8 @@ def deck(process, vdd, temp):
     nprobes = " ".join(f"i(vin{i})" for i in range(len(LENGTHS)))
     pprobes = " ".join(f"i(vip{i})" for i in range(len(LENGTHS)))
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
-              f"dc vgn 0 {vdd} {STEP}", f"wrdata nfet_{process}.raw {nprobes}",
-              f"dc vgp {vdd} 0 -{STEP}", f"wrdata pfet_{process}.raw {pprobes}",
+              f"dc vgn 0 {vdd} {STEP}", f"wrdata nfet_{process}.txt {nprobes}",
+              f"dc vgp {vdd} 0 -{STEP}", f"wrdata pfet_{process}.txt {pprobes}",
               "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -50,11 +50,13 @@ def simulate(process, vdd, temp):
     result = subprocess.run(["ngspice", "-b", path.name], cwd=OUT, capture_output=True, text=True)
     (OUT / f"sweep_{process}.log").write_text(result.stdout + result.stderr)
     text = (result.stdout + result.stderr).lower()
-    if result.returncode != 0 or "error" in text:
+    if result.returncode != 0 or "error" in text or "fatal" in text:
         sys.exit(f"gmid: ngspice failed at {process}, see {OUT / f'sweep_{process}.log'}")
 
 
 def read_sweep(path, vdd, pfet):
+    if not path.exists():
+        sys.exit(f"gmid: ngspice wrote no {path.name}")
     rows = []
     with open(path) as handle:
         header = handle.readline().split()
@@ -95,7 +97,7 @@ def main():
             print(f"gmid: sweeping {process} at {vdd} V, {temp} C", flush=True)
             simulate(process, vdd, temp)
             for device in ("nfet", "pfet"):
-                rows = read_sweep(OUT / f"{device}_{process}.raw", vdd, device == "pfet")
+                rows = read_sweep(OUT / f"{device}_{process}.txt", vdd, device == "pfet")
                 tables(process, vdd, device, rows, writer, offs)
 
     # Write the off-current table

@@ -83,19 +83,19 @@ xprd rwwl_near rwwl_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32
 xnrd rwwl_near rwwl_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as nd0
 
 * replica write word line load
-* 128 write-access gates of 0.42 um and 8 write-driver gates of 1.0 um make
-* 61.8 um of gate at L = 0.15 um. The load carries 10% more, 68 um in eight
+* 128 write-access gates of 0.64 um and 8 write-driver gates of 1.0 um make
+* 90 um of gate at L = 0.15 um. The load carries 10% more, 99 um in eight
 * gates, and 10% more wire.
 rrwwl rwwl_near rwwl 120 $ 48 um of met2 down the columns and 88 um of met1 across
 crwwl_near rwwl_near vss 22.5f $ half of 1.1 x 41 fF of wire
 crwwl_far rwwl vss 22.5f $ other half
-xlrwwl0 vss rwwl vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.15 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ 1.1 x 16 write-access gates and one write-driver gate
-xlrwwl1 vss rwwl vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.15 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ as lrwwl0
-xlrwwl2 vss rwwl vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.15 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ as lrwwl0
-xlrwwl3 vss rwwl vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.15 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ as lrwwl0
-xlrwwl4 vss rwwl vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.15 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ as lrwwl0
-xlrwwl5 vss rwwl vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.15 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ as lrwwl0
-xlrwwl6 vss rwwl vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.15 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ as lrwwl0
-xlrwwl7 vss rwwl vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.15 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ as lrwwl0
+xlrwwl0 vss rwwl vss vss sky130_fd_pr__nfet_01v8 w=12.4 l=0.15 ad=3.596 as=3.596 pd=25.38 ps=25.38 $ 1.1 x 16 write-access gates and one write-driver gate
+xlrwwl1 vss rwwl vss vss sky130_fd_pr__nfet_01v8 w=12.4 l=0.15 ad=3.596 as=3.596 pd=25.38 ps=25.38 $ as lrwwl0
+xlrwwl2 vss rwwl vss vss sky130_fd_pr__nfet_01v8 w=12.4 l=0.15 ad=3.596 as=3.596 pd=25.38 ps=25.38 $ as lrwwl0
+xlrwwl3 vss rwwl vss vss sky130_fd_pr__nfet_01v8 w=12.4 l=0.15 ad=3.596 as=3.596 pd=25.38 ps=25.38 $ as lrwwl0
+xlrwwl4 vss rwwl vss vss sky130_fd_pr__nfet_01v8 w=12.4 l=0.15 ad=3.596 as=3.596 pd=25.38 ps=25.38 $ as lrwwl0
+xlrwwl5 vss rwwl vss vss sky130_fd_pr__nfet_01v8 w=12.4 l=0.15 ad=3.596 as=3.596 pd=25.38 ps=25.38 $ as lrwwl0
+xlrwwl6 vss rwwl vss vss sky130_fd_pr__nfet_01v8 w=12.4 l=0.15 ad=3.596 as=3.596 pd=25.38 ps=25.38 $ as lrwwl0
+xlrwwl7 vss rwwl vss vss sky130_fd_pr__nfet_01v8 w=12.4 l=0.15 ad=3.596 as=3.596 pd=25.38 ps=25.38 $ as lrwwl0
 
 .ends bhars_column_decoder

@@ -223,15 +223,15 @@ xprd rwl_near rwl_n vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.0
 xnrd rwl_near rwl_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as nd0
 
 * replica word line load
-* Each load gate stands for 8 read-access gates (8 x 0.42 um at L = 0.15 um).
+* Each load gate stands for 8 read-access gates (8 x 0.64 um at L = 0.15 um).
 * Source and drain sit at vss, so the load is never below the real row, whose
 * bitlines are high.
 rrwl rwl_near rwl 80 $ 88 um of met1 at 0.14 um, 0.125 ohm/sq
 crwl_near rwl_near vss 6.5f $ half of the 13 fF row wire
 crwl_far rwl vss 6.5f $ other half
-xlrwl0 vss rwl vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ 8 read-access gates of bhars_half
-xlrwl1 vss rwl vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ 8 read-access gates
-xlrwl2 vss rwl vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ 8 read-access gates
-xlrwl3 vss rwl vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ 8 read-access gates
+xlrwl0 vss rwl vss vss sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82 $ 8 read-access gates of bhars_half
+xlrwl1 vss rwl vss vss sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82 $ 8 read-access gates
+xlrwl2 vss rwl vss vss sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82 $ 8 read-access gates
+xlrwl3 vss rwl vss vss sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82 $ 8 read-access gates
 
 .ends bhars_row_decoder

@@ -6,9 +6,10 @@ from pathlib import Path
 
 import pytest
 
-from bhars import snm
-
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from bhars import snm  # noqa: E402
 CASES = ROOT / "tests" / "cases"
 SUPPLY = 1.0
 
