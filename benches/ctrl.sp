@@ -55,98 +55,98 @@ xcol col0 col1 wwl_en wl_en wwl0 wwl1 wwl2 wwl3 col_n0 col_n1 col_n2 col_n3 rwwl
 rwl0 wl0 wl0_far 80
 cwl0_near wl0 0 6.5f
 cwl0_far wl0_far 0 6.5f
-xlwl0 0 wl0_far 0 0 sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
+xlwl0 0 wl0_far 0 0 sky130_fd_pr__nfet_01v8 w=20.48 l=0.15 ad=5.9392 as=5.9392 pd=41.54 ps=41.54
 rwl1 wl1 wl1_far 80
 cwl1_near wl1 0 6.5f
 cwl1_far wl1_far 0 6.5f
-xlwl1 0 wl1_far 0 0 sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
+xlwl1 0 wl1_far 0 0 sky130_fd_pr__nfet_01v8 w=20.48 l=0.15 ad=5.9392 as=5.9392 pd=41.54 ps=41.54
 rwl2 wl2 wl2_far 80
 cwl2_near wl2 0 6.5f
 cwl2_far wl2_far 0 6.5f
-xlwl2 0 wl2_far 0 0 sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
+xlwl2 0 wl2_far 0 0 sky130_fd_pr__nfet_01v8 w=20.48 l=0.15 ad=5.9392 as=5.9392 pd=41.54 ps=41.54
 rwl3 wl3 wl3_far 80
 cwl3_near wl3 0 6.5f
 cwl3_far wl3_far 0 6.5f
-xlwl3 0 wl3_far 0 0 sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
+xlwl3 0 wl3_far 0 0 sky130_fd_pr__nfet_01v8 w=20.48 l=0.15 ad=5.9392 as=5.9392 pd=41.54 ps=41.54
 rwl4 wl4 wl4_far 80
 cwl4_near wl4 0 6.5f
 cwl4_far wl4_far 0 6.5f
-xlwl4 0 wl4_far 0 0 sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
+xlwl4 0 wl4_far 0 0 sky130_fd_pr__nfet_01v8 w=20.48 l=0.15 ad=5.9392 as=5.9392 pd=41.54 ps=41.54
 rwl5 wl5 wl5_far 80
 cwl5_near wl5 0 6.5f
 cwl5_far wl5_far 0 6.5f
-xlwl5 0 wl5_far 0 0 sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
+xlwl5 0 wl5_far 0 0 sky130_fd_pr__nfet_01v8 w=20.48 l=0.15 ad=5.9392 as=5.9392 pd=41.54 ps=41.54
 rwl6 wl6 wl6_far 80
 cwl6_near wl6 0 6.5f
 cwl6_far wl6_far 0 6.5f
-xlwl6 0 wl6_far 0 0 sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
+xlwl6 0 wl6_far 0 0 sky130_fd_pr__nfet_01v8 w=20.48 l=0.15 ad=5.9392 as=5.9392 pd=41.54 ps=41.54
 rwl7 wl7 wl7_far 80
 cwl7_near wl7 0 6.5f
 cwl7_far wl7_far 0 6.5f
-xlwl7 0 wl7_far 0 0 sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
+xlwl7 0 wl7_far 0 0 sky130_fd_pr__nfet_01v8 w=20.48 l=0.15 ad=5.9392 as=5.9392 pd=41.54 ps=41.54
 rwl8 wl8 wl8_far 80
 cwl8_near wl8 0 6.5f
 cwl8_far wl8_far 0 6.5f
-xlwl8 0 wl8_far 0 0 sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
+xlwl8 0 wl8_far 0 0 sky130_fd_pr__nfet_01v8 w=20.48 l=0.15 ad=5.9392 as=5.9392 pd=41.54 ps=41.54
 rwl9 wl9 wl9_far 80
 cwl9_near wl9 0 6.5f
 cwl9_far wl9_far 0 6.5f
-xlwl9 0 wl9_far 0 0 sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
+xlwl9 0 wl9_far 0 0 sky130_fd_pr__nfet_01v8 w=20.48 l=0.15 ad=5.9392 as=5.9392 pd=41.54 ps=41.54
 rwl10 wl10 wl10_far 80
 cwl10_near wl10 0 6.5f
 cwl10_far wl10_far 0 6.5f
-xlwl10 0 wl10_far 0 0 sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
+xlwl10 0 wl10_far 0 0 sky130_fd_pr__nfet_01v8 w=20.48 l=0.15 ad=5.9392 as=5.9392 pd=41.54 ps=41.54
 rwl11 wl11 wl11_far 80
 cwl11_near wl11 0 6.5f
 cwl11_far wl11_far 0 6.5f
-xlwl11 0 wl11_far 0 0 sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
+xlwl11 0 wl11_far 0 0 sky130_fd_pr__nfet_01v8 w=20.48 l=0.15 ad=5.9392 as=5.9392 pd=41.54 ps=41.54
 rwl12 wl12 wl12_far 80
 cwl12_near wl12 0 6.5f
 cwl12_far wl12_far 0 6.5f
-xlwl12 0 wl12_far 0 0 sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
+xlwl12 0 wl12_far 0 0 sky130_fd_pr__nfet_01v8 w=20.48 l=0.15 ad=5.9392 as=5.9392 pd=41.54 ps=41.54
 rwl13 wl13 wl13_far 80
 cwl13_near wl13 0 6.5f
 cwl13_far wl13_far 0 6.5f
-xlwl13 0 wl13_far 0 0 sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
+xlwl13 0 wl13_far 0 0 sky130_fd_pr__nfet_01v8 w=20.48 l=0.15 ad=5.9392 as=5.9392 pd=41.54 ps=41.54
 rwl14 wl14 wl14_far 80
 cwl14_near wl14 0 6.5f
 cwl14_far wl14_far 0 6.5f
-xlwl14 0 wl14_far 0 0 sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
+xlwl14 0 wl14_far 0 0 sky130_fd_pr__nfet_01v8 w=20.48 l=0.15 ad=5.9392 as=5.9392 pd=41.54 ps=41.54
 rwl15 wl15 wl15_far 80
 cwl15_near wl15 0 6.5f
 cwl15_far wl15_far 0 6.5f
-xlwl15 0 wl15_far 0 0 sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
+xlwl15 0 wl15_far 0 0 sky130_fd_pr__nfet_01v8 w=20.48 l=0.15 ad=5.9392 as=5.9392 pd=41.54 ps=41.54
 
 * write word line loads, 128 write-access and 8 write-driver gates and 41 fF each
 rwwl0 wwl0 wwl0_far 120
 cwwl0_near wwl0 0 20.5f
 cwwl0_far wwl0_far 0 20.5f
-xlwwl0 0 wwl0_far 0 0 sky130_fd_pr__nfet_01v8 w=61.76 l=0.15 ad=17.9104 as=17.9104 pd=124.1 ps=124.1
+xlwwl0 0 wwl0_far 0 0 sky130_fd_pr__nfet_01v8 w=89.92 l=0.15 ad=26.0768 as=26.0768 pd=180.42 ps=180.42
 rwwl1 wwl1 wwl1_far 120
 cwwl1_near wwl1 0 20.5f
 cwwl1_far wwl1_far 0 20.5f
-xlwwl1 0 wwl1_far 0 0 sky130_fd_pr__nfet_01v8 w=61.76 l=0.15 ad=17.9104 as=17.9104 pd=124.1 ps=124.1
+xlwwl1 0 wwl1_far 0 0 sky130_fd_pr__nfet_01v8 w=89.92 l=0.15 ad=26.0768 as=26.0768 pd=180.42 ps=180.42
 rwwl2 wwl2 wwl2_far 120
 cwwl2_near wwl2 0 20.5f
 cwwl2_far wwl2_far 0 20.5f
-xlwwl2 0 wwl2_far 0 0 sky130_fd_pr__nfet_01v8 w=61.76 l=0.15 ad=17.9104 as=17.9104 pd=124.1 ps=124.1
+xlwwl2 0 wwl2_far 0 0 sky130_fd_pr__nfet_01v8 w=89.92 l=0.15 ad=26.0768 as=26.0768 pd=180.42 ps=180.42
 rwwl3 wwl3 wwl3_far 120
 cwwl3_near wwl3 0 20.5f
 cwwl3_far wwl3_far 0 20.5f
-xlwwl3 0 wwl3_far 0 0 sky130_fd_pr__nfet_01v8 w=61.76 l=0.15 ad=17.9104 as=17.9104 pd=124.1 ps=124.1
+xlwwl3 0 wwl3_far 0 0 sky130_fd_pr__nfet_01v8 w=89.92 l=0.15 ad=26.0768 as=26.0768 pd=180.42 ps=180.42
 
 * precharge of 16 columns, two pull-ups and an equaliser each, and 20 fF of wire
-xlpre vdd pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=33.6 l=0.15 ad=9.744 as=9.744 pd=67.78 ps=67.78
+xlpre vdd pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=51.2 l=0.15 ad=14.848 as=14.848 pd=102.98 ps=102.98
 cpre pre_n 0 20f
 
 * mux selects, 8 mux gates and 13 fF each
-xlcol0 vdd col_n0 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+xlcol0 vdd col_n0 vdd vdd sky130_fd_pr__pfet_01v8 w=10.24 l=0.15 ad=2.9696 as=2.9696 pd=21.06 ps=21.06
 ccol0 col_n0 0 13f
-xlcol1 vdd col_n1 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+xlcol1 vdd col_n1 vdd vdd sky130_fd_pr__pfet_01v8 w=10.24 l=0.15 ad=2.9696 as=2.9696 pd=21.06 ps=21.06
 ccol1 col_n1 0 13f
-xlcol2 vdd col_n2 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+xlcol2 vdd col_n2 vdd vdd sky130_fd_pr__pfet_01v8 w=10.24 l=0.15 ad=2.9696 as=2.9696 pd=21.06 ps=21.06
 ccol2 col_n2 0 13f
-xlcol3 vdd col_n3 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+xlcol3 vdd col_n3 vdd vdd sky130_fd_pr__pfet_01v8 w=10.24 l=0.15 ad=2.9696 as=2.9696 pd=21.06 ps=21.06
 ccol3 col_n3 0 13f
 
 * write data, 4 write-driver gates and 7 fF each

@@ -120,66 +120,66 @@ xcell15 vdd vdd wl5_far wwl3_far vdd 0 bhars_cell
 .ic v(xcell15.q)=1.3 v(xcell15.qb)=0
 
 * other rows, read-access gates as four nfets of 8 gates each
-xlwl0_0 0 wl0_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl0_1 0 wl0_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl0_2 0 wl0_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl0_3 0 wl0_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl1_0 0 wl1_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl1_1 0 wl1_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl1_2 0 wl1_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl1_3 0 wl1_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl2_0 0 wl2_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl2_1 0 wl2_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl2_2 0 wl2_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl2_3 0 wl2_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl3_0 0 wl3_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl3_1 0 wl3_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl3_2 0 wl3_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl3_3 0 wl3_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl4_0 0 wl4_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl4_1 0 wl4_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl4_2 0 wl4_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl4_3 0 wl4_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl6_0 0 wl6_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl6_1 0 wl6_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl6_2 0 wl6_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl6_3 0 wl6_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl7_0 0 wl7_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl7_1 0 wl7_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl7_2 0 wl7_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl7_3 0 wl7_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl8_0 0 wl8_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl8_1 0 wl8_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl8_2 0 wl8_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl8_3 0 wl8_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl9_0 0 wl9_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl9_1 0 wl9_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl9_2 0 wl9_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl9_3 0 wl9_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl10_0 0 wl10_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl10_1 0 wl10_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl10_2 0 wl10_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl10_3 0 wl10_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl11_0 0 wl11_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl11_1 0 wl11_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl11_2 0 wl11_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl11_3 0 wl11_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl12_0 0 wl12_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl12_1 0 wl12_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl12_2 0 wl12_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl12_3 0 wl12_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl13_0 0 wl13_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl13_1 0 wl13_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl13_2 0 wl13_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl13_3 0 wl13_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl14_0 0 wl14_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl14_1 0 wl14_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl14_2 0 wl14_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl14_3 0 wl14_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl15_0 0 wl15_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl15_1 0 wl15_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl15_2 0 wl15_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xlwl15_3 0 wl15_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xlwl0_0 0 wl0_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl0_1 0 wl0_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl0_2 0 wl0_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl0_3 0 wl0_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl1_0 0 wl1_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl1_1 0 wl1_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl1_2 0 wl1_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl1_3 0 wl1_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl2_0 0 wl2_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl2_1 0 wl2_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl2_2 0 wl2_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl2_3 0 wl2_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl3_0 0 wl3_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl3_1 0 wl3_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl3_2 0 wl3_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl3_3 0 wl3_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl4_0 0 wl4_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl4_1 0 wl4_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl4_2 0 wl4_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl4_3 0 wl4_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl6_0 0 wl6_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl6_1 0 wl6_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl6_2 0 wl6_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl6_3 0 wl6_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl7_0 0 wl7_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl7_1 0 wl7_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl7_2 0 wl7_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl7_3 0 wl7_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl8_0 0 wl8_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl8_1 0 wl8_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl8_2 0 wl8_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl8_3 0 wl8_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl9_0 0 wl9_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl9_1 0 wl9_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl9_2 0 wl9_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl9_3 0 wl9_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl10_0 0 wl10_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl10_1 0 wl10_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl10_2 0 wl10_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl10_3 0 wl10_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl11_0 0 wl11_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl11_1 0 wl11_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl11_2 0 wl11_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl11_3 0 wl11_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl12_0 0 wl12_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl12_1 0 wl12_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl12_2 0 wl12_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl12_3 0 wl12_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl13_0 0 wl13_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl13_1 0 wl13_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl13_2 0 wl13_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl13_3 0 wl13_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl14_0 0 wl14_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl14_1 0 wl14_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl14_2 0 wl14_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl14_3 0 wl14_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl15_0 0 wl15_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl15_1 0 wl15_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl15_2 0 wl15_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
+xlwl15_3 0 wl15_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
 
 * write word line wires and loads
 * Each WWL carries 128 write-access gates (row 5 puts 8 of them in real cells),
@@ -187,56 +187,56 @@ xlwl15_3 0 wl15_far 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.974
 rwwl0 wwl0 wwl0_far 120
 cwwl0_near wwl0 0 20.5f
 cwwl0_far wwl0_far 0 20.5f
-xlwwl0_0 0 wwl0_far 0 0 sky130_fd_pr__nfet_01v8 w=7.3 l=0.15 ad=2.117 as=2.117 pd=15.18 ps=15.18
-xlwwl0_1 0 wwl0_far 0 0 sky130_fd_pr__nfet_01v8 w=7.3 l=0.15 ad=2.117 as=2.117 pd=15.18 ps=15.18
-xlwwl0_2 0 wwl0_far 0 0 sky130_fd_pr__nfet_01v8 w=7.3 l=0.15 ad=2.117 as=2.117 pd=15.18 ps=15.18
-xlwwl0_3 0 wwl0_far 0 0 sky130_fd_pr__nfet_01v8 w=7.3 l=0.15 ad=2.117 as=2.117 pd=15.18 ps=15.18
-xlwwl0_4 0 wwl0_far 0 0 sky130_fd_pr__nfet_01v8 w=7.3 l=0.15 ad=2.117 as=2.117 pd=15.18 ps=15.18
-xlwwl0_5 0 wwl0_far 0 0 sky130_fd_pr__nfet_01v8 w=7.3 l=0.15 ad=2.117 as=2.117 pd=15.18 ps=15.18
-xlwwl0_6 0 wwl0_far 0 0 sky130_fd_pr__nfet_01v8 w=7.3 l=0.15 ad=2.117 as=2.117 pd=15.18 ps=15.18
-xlwwl0_7 0 wwl0_far 0 0 sky130_fd_pr__nfet_01v8 w=7.3 l=0.15 ad=2.117 as=2.117 pd=15.18 ps=15.18
+xlwwl0_0 0 wwl0_far 0 0 sky130_fd_pr__nfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 pd=21.78 ps=21.78
+xlwwl0_1 0 wwl0_far 0 0 sky130_fd_pr__nfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 pd=21.78 ps=21.78
+xlwwl0_2 0 wwl0_far 0 0 sky130_fd_pr__nfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 pd=21.78 ps=21.78
+xlwwl0_3 0 wwl0_far 0 0 sky130_fd_pr__nfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 pd=21.78 ps=21.78
+xlwwl0_4 0 wwl0_far 0 0 sky130_fd_pr__nfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 pd=21.78 ps=21.78
+xlwwl0_5 0 wwl0_far 0 0 sky130_fd_pr__nfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 pd=21.78 ps=21.78
+xlwwl0_6 0 wwl0_far 0 0 sky130_fd_pr__nfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 pd=21.78 ps=21.78
+xlwwl0_7 0 wwl0_far 0 0 sky130_fd_pr__nfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 pd=21.78 ps=21.78
 rwwl1 wwl1 wwl1_far 120
 cwwl1_near wwl1 0 20.5f
 cwwl1_far wwl1_far 0 20.5f
-xlwwl1_0 0 wwl1_far 0 0 sky130_fd_pr__nfet_01v8 w=7.3 l=0.15 ad=2.117 as=2.117 pd=15.18 ps=15.18
-xlwwl1_1 0 wwl1_far 0 0 sky130_fd_pr__nfet_01v8 w=7.3 l=0.15 ad=2.117 as=2.117 pd=15.18 ps=15.18
-xlwwl1_2 0 wwl1_far 0 0 sky130_fd_pr__nfet_01v8 w=7.3 l=0.15 ad=2.117 as=2.117 pd=15.18 ps=15.18
-xlwwl1_3 0 wwl1_far 0 0 sky130_fd_pr__nfet_01v8 w=7.3 l=0.15 ad=2.117 as=2.117 pd=15.18 ps=15.18
-xlwwl1_4 0 wwl1_far 0 0 sky130_fd_pr__nfet_01v8 w=7.3 l=0.15 ad=2.117 as=2.117 pd=15.18 ps=15.18
-xlwwl1_5 0 wwl1_far 0 0 sky130_fd_pr__nfet_01v8 w=7.3 l=0.15 ad=2.117 as=2.117 pd=15.18 ps=15.18
-xlwwl1_6 0 wwl1_far 0 0 sky130_fd_pr__nfet_01v8 w=7.3 l=0.15 ad=2.117 as=2.117 pd=15.18 ps=15.18
-xlwwl1_7 0 wwl1_far 0 0 sky130_fd_pr__nfet_01v8 w=7.3 l=0.15 ad=2.117 as=2.117 pd=15.18 ps=15.18
+xlwwl1_0 0 wwl1_far 0 0 sky130_fd_pr__nfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 pd=21.78 ps=21.78
+xlwwl1_1 0 wwl1_far 0 0 sky130_fd_pr__nfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 pd=21.78 ps=21.78
+xlwwl1_2 0 wwl1_far 0 0 sky130_fd_pr__nfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 pd=21.78 ps=21.78
+xlwwl1_3 0 wwl1_far 0 0 sky130_fd_pr__nfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 pd=21.78 ps=21.78
+xlwwl1_4 0 wwl1_far 0 0 sky130_fd_pr__nfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 pd=21.78 ps=21.78
+xlwwl1_5 0 wwl1_far 0 0 sky130_fd_pr__nfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 pd=21.78 ps=21.78
+xlwwl1_6 0 wwl1_far 0 0 sky130_fd_pr__nfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 pd=21.78 ps=21.78
+xlwwl1_7 0 wwl1_far 0 0 sky130_fd_pr__nfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 pd=21.78 ps=21.78
 rwwl2 wwl2 wwl2_far 120
 cwwl2_near wwl2 0 20.5f
 cwwl2_far wwl2_far 0 20.5f
-xlwwl2_0 0 wwl2_far 0 0 sky130_fd_pr__nfet_01v8 w=7.3 l=0.15 ad=2.117 as=2.117 pd=15.18 ps=15.18
-xlwwl2_1 0 wwl2_far 0 0 sky130_fd_pr__nfet_01v8 w=7.3 l=0.15 ad=2.117 as=2.117 pd=15.18 ps=15.18
-xlwwl2_2 0 wwl2_far 0 0 sky130_fd_pr__nfet_01v8 w=7.3 l=0.15 ad=2.117 as=2.117 pd=15.18 ps=15.18
-xlwwl2_3 0 wwl2_far 0 0 sky130_fd_pr__nfet_01v8 w=7.3 l=0.15 ad=2.117 as=2.117 pd=15.18 ps=15.18
-xlwwl2_4 0 wwl2_far 0 0 sky130_fd_pr__nfet_01v8 w=7.3 l=0.15 ad=2.117 as=2.117 pd=15.18 ps=15.18
-xlwwl2_5 0 wwl2_far 0 0 sky130_fd_pr__nfet_01v8 w=7.3 l=0.15 ad=2.117 as=2.117 pd=15.18 ps=15.18
-xlwwl2_6 0 wwl2_far 0 0 sky130_fd_pr__nfet_01v8 w=7.3 l=0.15 ad=2.117 as=2.117 pd=15.18 ps=15.18
-xlwwl2_7 0 wwl2_far 0 0 sky130_fd_pr__nfet_01v8 w=7.3 l=0.15 ad=2.117 as=2.117 pd=15.18 ps=15.18
+xlwwl2_0 0 wwl2_far 0 0 sky130_fd_pr__nfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 pd=21.78 ps=21.78
+xlwwl2_1 0 wwl2_far 0 0 sky130_fd_pr__nfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 pd=21.78 ps=21.78
+xlwwl2_2 0 wwl2_far 0 0 sky130_fd_pr__nfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 pd=21.78 ps=21.78
+xlwwl2_3 0 wwl2_far 0 0 sky130_fd_pr__nfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 pd=21.78 ps=21.78
+xlwwl2_4 0 wwl2_far 0 0 sky130_fd_pr__nfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 pd=21.78 ps=21.78
+xlwwl2_5 0 wwl2_far 0 0 sky130_fd_pr__nfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 pd=21.78 ps=21.78
+xlwwl2_6 0 wwl2_far 0 0 sky130_fd_pr__nfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 pd=21.78 ps=21.78
+xlwwl2_7 0 wwl2_far 0 0 sky130_fd_pr__nfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 pd=21.78 ps=21.78
 rwwl3 wwl3 wwl3_far 120
 cwwl3_near wwl3 0 20.5f
 cwwl3_far wwl3_far 0 20.5f
-xlwwl3_0 0 wwl3_far 0 0 sky130_fd_pr__nfet_01v8 w=7.3 l=0.15 ad=2.117 as=2.117 pd=15.18 ps=15.18
-xlwwl3_1 0 wwl3_far 0 0 sky130_fd_pr__nfet_01v8 w=7.3 l=0.15 ad=2.117 as=2.117 pd=15.18 ps=15.18
-xlwwl3_2 0 wwl3_far 0 0 sky130_fd_pr__nfet_01v8 w=7.3 l=0.15 ad=2.117 as=2.117 pd=15.18 ps=15.18
-xlwwl3_3 0 wwl3_far 0 0 sky130_fd_pr__nfet_01v8 w=7.3 l=0.15 ad=2.117 as=2.117 pd=15.18 ps=15.18
-xlwwl3_4 0 wwl3_far 0 0 sky130_fd_pr__nfet_01v8 w=7.3 l=0.15 ad=2.117 as=2.117 pd=15.18 ps=15.18
-xlwwl3_5 0 wwl3_far 0 0 sky130_fd_pr__nfet_01v8 w=7.3 l=0.15 ad=2.117 as=2.117 pd=15.18 ps=15.18
-xlwwl3_6 0 wwl3_far 0 0 sky130_fd_pr__nfet_01v8 w=7.3 l=0.15 ad=2.117 as=2.117 pd=15.18 ps=15.18
-xlwwl3_7 0 wwl3_far 0 0 sky130_fd_pr__nfet_01v8 w=7.3 l=0.15 ad=2.117 as=2.117 pd=15.18 ps=15.18
+xlwwl3_0 0 wwl3_far 0 0 sky130_fd_pr__nfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 pd=21.78 ps=21.78
+xlwwl3_1 0 wwl3_far 0 0 sky130_fd_pr__nfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 pd=21.78 ps=21.78
+xlwwl3_2 0 wwl3_far 0 0 sky130_fd_pr__nfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 pd=21.78 ps=21.78
+xlwwl3_3 0 wwl3_far 0 0 sky130_fd_pr__nfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 pd=21.78 ps=21.78
+xlwwl3_4 0 wwl3_far 0 0 sky130_fd_pr__nfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 pd=21.78 ps=21.78
+xlwwl3_5 0 wwl3_far 0 0 sky130_fd_pr__nfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 pd=21.78 ps=21.78
+xlwwl3_6 0 wwl3_far 0 0 sky130_fd_pr__nfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 pd=21.78 ps=21.78
+xlwwl3_7 0 wwl3_far 0 0 sky130_fd_pr__nfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 pd=21.78 ps=21.78
 
 * mux select loads, 8 mux gates of 0.84 um and 13 fF of wire
-xlcol0 vdd col_n0 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+xlcol0 vdd col_n0 vdd vdd sky130_fd_pr__pfet_01v8 w=10.24 l=0.15 ad=2.9696 as=2.9696 pd=21.06 ps=21.06
 ccol0 col_n0 0 13f
-xlcol1 vdd col_n1 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+xlcol1 vdd col_n1 vdd vdd sky130_fd_pr__pfet_01v8 w=10.24 l=0.15 ad=2.9696 as=2.9696 pd=21.06 ps=21.06
 ccol1 col_n1 0 13f
-xlcol2 vdd col_n2 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+xlcol2 vdd col_n2 vdd vdd sky130_fd_pr__pfet_01v8 w=10.24 l=0.15 ad=2.9696 as=2.9696 pd=21.06 ps=21.06
 ccol2 col_n2 0 13f
-xlcol3 vdd col_n3 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+xlcol3 vdd col_n3 vdd vdd sky130_fd_pr__pfet_01v8 w=10.24 l=0.15 ad=2.9696 as=2.9696 pd=21.06 ps=21.06
 ccol3 col_n3 0 13f
 
 .tran 5p 24n

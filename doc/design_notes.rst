@@ -4,6 +4,41 @@ Design notes
 Each entry is a design failure met while building the macro, with its cause and
 the fix that was made.
 
+Cell
+----
+
+Write margin short at ss, 1.3 V, 0 C
+   The first cell had a 0.42/0.25 um pull-up and 0.42 um access devices. Its
+   write margin was 251 mV without mismatch but 103 mV mean minus 3 sigma over
+   30 samples (sigma 45 mV), against 150 mV. In the worst sample q stayed near
+   1.1 V with BL at 0 V, because the two access devices in series had too little
+   overdrive at ss cold to pull q against the pull-up. The pull-up is now
+   0.42/0.50 um and both access devices 0.64 um wide, which gives 308.5 mV mean
+   minus 3 sigma (sigma 25.4 mV). RSNM and leakage stay well inside their rows.
+
+Sense amplifier and delay chain
+-------------------------------
+
+SR latch hysteresis
+   The first latch put the amplifier outputs on the top nfet of each NAND stack,
+   so their load depended on the stored state and gave about 30 mV of hysteresis
+   towards the previous result. The amplifier outputs now drive the bottom nfet,
+   which leaves about 5.5 mV.
+
+Offset too large for an untrimmed 200 mV split
+   The first amplifier had a 2/0.15 um tail and 0.15 um latch devices, for an
+   offset sigma of 32 mV, so 6 sigma used the whole 200 mV split. A 1/0.3 um tail,
+   which keeps the input pair's overdrive low, and 0.3 um latch devices bring the
+   sigma to 15.8 mV with the 1/0.5 um pair kept.
+
+Chain barely starved
+   In the first chain a 0.84 um starving leg stood in series with a 1 um input
+   device, so the starved stages were hardly slower than plain ones and the
+   speed pin changed the delay by 5%. The always-on leg is now a copy of the
+   read stack (0.42/0.15 um) and the speed leg 0.84 um, which lengthens the
+   low-voltage delay by a quarter and raised the weakest split at ss, 1.3 V from
+   209 to 230 mV.
+
 Controller
 ----------
 
@@ -27,3 +62,23 @@ Replica WWL fell before the real WWL
    real path has one more gate, the controller's AND that forms wwl_en. A weak
    NAND2 and inverter, loaded like wwl_en, now sit in the replica path, and the
    replica falls 0.18 to 0.45 ns after the real WWL at every corner run.
+
+Replica loads after the cell grew
+   The replica WL and WWL loads were sized for 0.42 um access devices. When the
+   access devices became 0.64 um the real lines grew heavier than their replicas,
+   so a replica could fall before its line. The replica load gates were scaled to
+   the new widths (WL: four gates of 5.12 um, WWL: eight of 12.4 um, still 10%
+   over the real line).
+
+Whole macro
+-----------
+
+Pattern run time over 20 minutes
+   A 20-cycle slice of the pattern took 130 s on one thread at tt, which puts the
+   272-cycle run near 29 minutes. Device evaluation is three quarters of the
+   time, about 11 ms an iteration for some 3,700 transistors, at 95 time points a
+   cycle. A 2 ns maximum step gave nothing, since the time points sit on the
+   edges. Looser tolerances (reltol 2e-3 to 3e-3, trtol 15 to 20) cut the
+   iterations by 11 to 33% but moved edges by up to 270 ps against a run at
+   reltol 1e-4, where the default tolerances stay within 80 ps. The defaults are
+   kept, so the pattern benches set ``minutes`` and CI runs them side by side.

@@ -92,6 +92,16 @@ def initial_state():
     return "\n".join(lines) + "\n"
 
 
+def array_state():
+    """.ic of the 16 stand-alone columns of the leakage testbench: a checkerboard."""
+    lines = []
+    for column in range(probes.COLUMNS):
+        for row in range(sequence.ROWS):
+            value = (row + column) % 2
+            lines.append(f".ic v(xc{column}.xr{row}.q)={{{value}*vsup}} v(xc{column}.xr{row}.qb)={{{1 - value}*vsup}}")
+    return "\n".join(lines) + "\n"
+
+
 def saved():
     nets = probes.bench_nets() + probes.order_nets() + probes.bitline_nets() + probes.storage_nets()
     return "\n".join(f".save v({net})" for net in nets) + "\n"
@@ -105,6 +115,7 @@ def main():
     files = {f"{name}.inc": sources(make(), period, speed) for name, (make, period, speed) in BENCHES.items()}
     files["array_state.inc"] = initial_state()
     files["pattern_save.inc"] = saved()
+    files["leakage_state.inc"] = array_state()
     for name, text in files.items():
         (folder / name).write_text(HEADER + text)
         print(f"wrote {folder / name}")
