@@ -76,9 +76,29 @@ Whole macro
 Pattern run time over 20 minutes
    A 20-cycle slice of the pattern took 130 s on one thread at tt, which puts the
    272-cycle run near 29 minutes. Device evaluation is three quarters of the
-   time, about 11 ms an iteration for some 3,700 transistors, at 95 time points a
-   cycle. A 2 ns maximum step gave nothing, since the time points sit on the
-   edges. Looser tolerances (reltol 2e-3 to 3e-3, trtol 15 to 20) cut the
-   iterations by 11 to 33% but moved edges by up to 270 ps against a run at
-   reltol 1e-4, where the default tolerances stay within 80 ps. The defaults are
-   kept, so the pattern benches set ``minutes`` and CI runs them side by side.
+   time, at some 80 time points and 5 Newton iterations a point in each cycle.
+   Looser tolerances (reltol 2e-3 to 3e-3, trtol 15 to 20) cut the iterations by
+   11 to 33% but moved edges by up to 270 ps against a run at reltol 1e-4, where
+   the default tolerances stay within 80 ps, so the defaults are kept.
+
+   On an 18-cycle slice the time points were counted in each nanosecond of the
+   cycle: a fifth of them followed the input edges, which moved a quarter period
+   before the rising clock edge, and about one a nanosecond came from the 1 ns
+   step cap while idle. Two cuts were made. The inputs now move with the falling
+   clock edge, sharing its breakpoints; this also moves them while the last
+   word's WWL is still high, so every cycle tests that the input latches hold
+   until WL and WWL are low (order_data at tt is now 0.98 ns, the time from the
+   far-end WWL falling to the latches opening). The longest step is a quarter
+   period instead of 1 ns. Together they cut the slice's Newton iterations from
+   8,387 to 7,305 (13%), and no SAE or dout edge moved by more than 1 ps.
+   Fewer saved nodes were not tried: the post needs both storage nodes of every
+   cell, and device evaluation, not output, takes the time. The controller's 22
+   cells are about 300 of some 4,200 transistors, so fewer of them would save
+   little. Device bypass (bypass=1) cut the load time by 23% but moved two
+   SAE edges by 26 ps and changed the state dout powers up in, so it is not used.
+
+   The whole tt pattern then took 36 minutes of wall time on one thread
+   (2,168 s, run ``pattern --corner tt`` beside four other pattern runs, which
+   share the memory bandwidth; the slice ran about 1.5 times slower with four
+   runs beside it than alone). It stays over the 20 minutes of the plan, so the
+   pattern benches keep ``minutes`` and CI runs them side by side.

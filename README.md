@@ -36,19 +36,44 @@ latches open only then.
 
 ## Results
 
-All figures are schematic-level transistor simulations of the whole macro or of
-the named block, with estimated wire loads. The run that made each figure is
-named beside it. Figures that miss a limit stand in `signoff/pending`.
+All figures are transistor-level simulations of the schematic netlists, with
+junction areas and estimated wire loads, and none is from a drawn layout yet.
+Each figure names the `signoff sim` run that made it, on this revision. The
+worst value over the run's corners, temperatures and samples is given. Rows not
+met or not built yet stand in `signoff/pending`.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| function_tt, pattern errors at tt | 0 | pending | |
+| function_tt: pattern errors, full speed | 0 | 0 | `pattern --corner tt` |
+| function: pattern errors, full speed | 0 | 0 at ss and ff | `pattern --corner ss`, `pattern --corner ff` |
+| half_select_flips | 0 | 0 at tt, ss, ff | same three runs |
+| half_select_rise | 25 % | 0.61 % (ff) | same three runs |
+| weakest-cell split at SAE (own check) | 200 mV | 249 mV (ff) | same three runs |
+| function_low: pattern errors, low-voltage mode | 0 | 0 at tt | `pattern_low --corner tt` |
+| half_select_flips_low, half_select_rise_low | 0, 25 % | 0, 0.33 % at tt | `pattern_low --corner tt` |
+| access_1v62, ss, 0 and 85 C | 5 ns | 2.03 ns | `access --corner ss` |
+| access_1v3, ss, 1.3 V, 0 and 85 C | 15 ns (stretch 10) | 4.52 ns | `access_low --corner ss` |
+| rsnm, 1.3 V, mean - 3 sigma of 30 | 120 mV | 293.8 mV (sf, 0 C) | `rsnm --corner tt,ss,ff,sf,fs --at vdd=1.3 --at temp=0,85 --samples 30` |
+| write_margin, ss, 1.3 V, 0 C, mean - 3 sigma of 30 | 150 mV | 308.5 mV | `wm --corner ss --samples 30` |
+| standby_leakage, ff, 85 C, 1.98 V | 2 uA | 0.019 uA | `leakage --corner ff` |
+| power, tt, 50 MHz | 500 uW | 184 uW | `power --corner tt` |
+
+Every run is `signoff sim signoff/bhars.toml BENCH ...` as shown. The pattern
+benches at sf and fs, and pattern_low at ss, ff, sf and fs, are run by
+`signoff run` in CI and were not run on their own for this table. The access
+rows name an extracted core, which is not drawn yet, so they are met on the
+schematic only. The access figure moves with the simulator's time step: at tt,
+1.23 ns with the benches' step, 1.29 ns with a 0.03 ns step and 1.36 ns with a
+0.1 ns step, so about 0.1 ns of it is numerical.
 
 ## Use
 
 Simulate the checkerboard pattern on the whole macro at typical:
 
     make pattern
+
+It runs ngspice on one thread and took 36 minutes at tt beside four other
+pattern runs (see the run-time entry of the design notes).
 
 Run the tests:
 
