@@ -39,6 +39,25 @@ Chain barely starved
    low-voltage delay by a quarter and raised the weakest split at ss, 1.3 V from
    209 to 230 mV.
 
+Split at SAE too small at fs and sf
+   The first ``signoff run`` of the whole configuration, on a clean clone, ran
+   ``pattern`` at fs and sf. Both read every word correctly but left a weakest-cell
+   split of 157.6 mV at every read at fs and 161.8 mV at sf, in the first read
+   after the inverse pass's writes, against the 200 mV floor. The far-end replica
+   WL to SAE window was 0.17 ns at tt, 0.18 ns at fs, 0.39 ns at ss and 0.10 ns
+   at ff: at full speed the starved stages drove only the next gate, so the
+   window was mostly fixed gate delays and pfet-driven edges and did not grow
+   when the slow nfet of fs cut the read current. Each starved node now carries
+   an nfet gate of 2/1.5 um, about 25 fF, so the starved falls, an nfet current
+   into a fixed charge, set most of the window. An 18-cycle slice of the pattern
+   at fs then gave a 0.73 ns window and a weakest-cell split of 453 mV. In
+   low-voltage mode, with the speed legs off, the old chain already gave 300 mV
+   at fs on the same slice. With the loads, whole pattern runs read without error
+   and gave weakest-cell splits of 504.8 mV at tt, 453.1 mV at fs and 432.3 mV
+   at sf (``pattern --corner tt``, ``fs``, ``sf``), and 267.8 mV at ss, 347.2 mV
+   at fs and 326.9 mV at sf in low-voltage mode (``pattern_low --corner ss``,
+   ``fs``, ``sf``).
+
 Controller
 ----------
 
@@ -100,5 +119,14 @@ Pattern run time over 20 minutes
    The whole tt pattern then took 36 minutes of wall time on one thread
    (2,168 s, run ``pattern --corner tt`` beside four other pattern runs, which
    share the memory bandwidth; the slice ran about 1.5 times slower with four
-   runs beside it than alone). It stays over the 20 minutes of the plan, so the
-   pattern benches keep ``minutes`` and CI runs them side by side.
+   runs beside it than alone). With the delay chain's loads added it took 29
+   minutes (1,745 s, beside five other pattern runs). It stays over the 20
+   minutes of the plan, so the pattern benches keep ``minutes`` and CI runs them
+   side by side.
+
+Pattern runs killed for memory
+   Each pattern run holds about 3.1 GB, and CI runs six side by side on a
+   machine with 23 GB. In the first whole ``.ci/run`` on a clean clone two
+   ``pattern_low`` runs were killed by the kernel for memory, because further
+   ngspice runs had been started beside CI by hand. Nothing else heavy runs beside
+   ``.ci/run`` now; six pattern runs at a time leave about 4 GB free.

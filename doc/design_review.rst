@@ -31,6 +31,8 @@ stands in ``signoff/pending``.
      - breaks function
      - The input latches open only when precharge starts, after both replica far
        ends are low. A data or column edge while any WWL is high counts as an error.
+       The benches move every input with the falling clock edge, while the last
+       word's WWL is still high, so each cycle tries the case.
      - ``pattern.order_data_ns`` in pattern and pattern_low, every corner
    * - R3
      - A chain started by wl_en shrinks at fs hot while the WL driver does not,
@@ -44,7 +46,10 @@ stands in ``signoff/pending``.
        take 20 to 50 minutes.
      - CI over time
      - Pattern benches set ``minutes``, the column-decoder fault aims at
-       function_tt alone, and the wall time of each run is recorded.
+       function_tt alone, and the wall time of each run is recorded. The benches'
+       inputs share the clock's breakpoints and the step is capped at a quarter
+       period, which cut the Newton iterations by 13%; a tt pattern run still takes
+       29 to 36 minutes beside four or five others (design notes, whole macro).
      - wall time of ``.ci/run`` in every closing note
    * - R5
      - The model had no output-buffer term, took the clock path from nowhere and
@@ -95,7 +100,9 @@ stands in ``signoff/pending``.
      - misreads untrimmed
      - The pattern benches measure the sense-pair split at every SAE rise, scale it
        by one minus three sigma over mean of the cell read current, and count
-       anything below 200 mV as an error.
+       anything below 200 mV as an error. In the first whole run it found 158 mV
+       at fs and 162 mV at sf; the delay chain's starved nodes now carry MOS loads
+       (design notes, split at SAE too small at fs and sf).
      - ``pattern.split_mv`` and ``pattern.errors``, every corner, both modes
    * - S2
      - Checkerboard data depends only on the parity of row and column, so a mux

@@ -45,26 +45,29 @@ met or not built yet stand in `signoff/pending`.
 | Row | Limit | Result | Run |
 |---|---|---|---|
 | function_tt: pattern errors, full speed | 0 | 0 | `pattern --corner tt` |
-| function: pattern errors, full speed | 0 | 0 at ss and ff | `pattern --corner ss`, `pattern --corner ff` |
-| half_select_flips | 0 | 0 at tt, ss, ff | same three runs |
-| half_select_rise | 25 % | 0.61 % (ff) | same three runs |
-| weakest-cell split at SAE (own check) | 200 mV | 249 mV (ff) | same three runs |
-| function_low: pattern errors, low-voltage mode | 0 | 0 at tt | `pattern_low --corner tt` |
-| half_select_flips_low, half_select_rise_low | 0, 25 % | 0, 0.33 % at tt | `pattern_low --corner tt` |
-| access_1v62, ss, 0 and 85 C | 5 ns | 2.03 ns | `access --corner ss` |
-| access_1v3, ss, 1.3 V, 0 and 85 C | 15 ns (stretch 10) | 4.52 ns | `access_low --corner ss` |
+| function: pattern errors, full speed | 0 | 0 at tt, ss, ff, sf, fs | `pattern --corner C`, one run for each corner C |
+| half_select_flips | 0 | 0 at every corner | same five runs |
+| half_select_rise | 25 % | 0.61 % (ff) | same five runs |
+| weakest-cell split at SAE (own check) | 200 mV | 392.9 mV (ss) | same five runs |
+| function_low: pattern errors, low-voltage mode | 0 | 0 at tt, ss, ff, sf, fs | `pattern_low --corner C`, one run for each corner C |
+| half_select_flips_low, half_select_rise_low | 0, 25 % | 0, 0.46 % (ff) | same five runs |
+| weakest-cell split at SAE, low-voltage mode (own check) | 200 mV | 267.8 mV (ss) | same five runs |
+| access_1v62, ss, 0 and 85 C | 5 ns | 2.54 ns (85 C) | `access --corner ss` |
+| access_1v3, ss, 1.3 V, 0 and 85 C | 15 ns (stretch 10) | 6.05 ns (0 C) | `access_low --corner ss` |
 | rsnm, 1.3 V, mean - 3 sigma of 30 | 120 mV | 293.8 mV (sf, 0 C) | `rsnm --corner tt,ss,ff,sf,fs --at vdd=1.3 --at temp=0,85 --samples 30` |
 | write_margin, ss, 1.3 V, 0 C, mean - 3 sigma of 30 | 150 mV | 308.5 mV | `wm --corner ss --samples 30` |
 | standby_leakage, ff, 85 C, 1.98 V | 2 uA | 0.019 uA | `leakage --corner ff` |
-| power, tt, 50 MHz | 500 uW | 184 uW | `power --corner tt` |
+| power, tt, 50 MHz | 500 uW | 189 uW | `power --corner tt` |
 
-Every run is `signoff sim signoff/bhars.toml BENCH ...` as shown. The pattern
-benches at sf and fs, and pattern_low at ss, ff, sf and fs, are run by
-`signoff run` in CI and were not run on their own for this table. The access
+Every run is `signoff sim signoff/bhars.toml BENCH ...` as shown. The rsnm,
+wm and leakage runs simulate only the cell and column files, which have not
+changed since those runs; every other run is of this revision. The access
 rows name an extracted core, which is not drawn yet, so they are met on the
-schematic only. The access figure moves with the simulator's time step: at tt,
-1.23 ns with the benches' step, 1.29 ns with a 0.03 ns step and 1.36 ns with a
-0.1 ns step, so about 0.1 ns of it is numerical.
+schematic only. The access figure moves with the simulator's time step. Before
+the delay chain's loads were added, the access deck at tt, run by hand with
+only the step changed, gave 1.23 ns with the benches' step, 1.29 ns with a
+0.03 ns step and 1.36 ns with a 0.1 ns step, so about 0.1 ns of it is
+numerical.
 
 ## Use
 
@@ -72,7 +75,7 @@ Simulate the checkerboard pattern on the whole macro at typical:
 
     make pattern
 
-It runs ngspice on one thread and took 36 minutes at tt beside four other
+It runs ngspice on one thread and took 29 minutes at tt beside five other
 pattern runs (see the run-time entry of the design notes).
 
 Run the tests:
