@@ -34,8 +34,9 @@ def levels(cycles, period, speed):
     for index, cycle in enumerate(cycles):
         # Inputs move with the falling clock edge, while the last word's WWL is
         # still high, so every cycle tests that the latches hold until WL and
-        # WWL are low; the edges share the clock's breakpoints, which saves
-        # about a tenth of the pattern's Newton iterations.
+        # WWL are low. The edges share the clock's breakpoints; with the
+        # quarter-period step cap in sources() this cut an 18-cycle slice's
+        # Newton iterations by 13%.
         at = max(rise(index, period) - period / 2, 0.0)
         values = {"en": int(cycle.enable), "we": int(cycle.write)}
         values |= {f"addr{bit}": (cycle.address >> bit) & 1 for bit in range(6)}
