@@ -2,9 +2,7 @@
 .include ../spice/bhars_cell.spice
 .include ../spice/bhars_column.spice
 
-* Read current spread (sigma/mean) of one cell: 0.16 from cell_read with 30 samples
-* at ss 1.3 V. The weakest cell reads with the mean less 3 sigma.
-.param read_spread=0.16
+.include read_spread.inc
 
 * one read path on its own supply
 .subckt read_path vdd vss speed wl_in meter sae dout sbl sblb wl rwl vsupply=1.8
@@ -26,10 +24,18 @@ xmeter meter mblb wl vss vdd vss bhars_cell
 rmblb vdd mblb 100
 
 * selected column and three more on the same sense pair
-xc0 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl vss pre_n vss vss vss sbl sblb vdd vss bhars_column
-xc1 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl vss pre_n vdd vss vss sbl sblb vdd vss bhars_column
-xc2 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl vss pre_n vdd vss vss sbl sblb vdd vss bhars_column
-xc3 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl vss pre_n vdd vss vss sbl sblb vdd vss bhars_column
+xc0 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl vss pre_n vss vss vss sbl sblb bl0 blb0 vdd vss bhars_column
+xc1 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl vss pre_n vdd vss vss sbl sblb bl1 blb1 vdd vss bhars_column
+xc2 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl vss pre_n vdd vss vss sbl sblb bl2 blb2 vdd vss bhars_column
+xc3 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl vss pre_n vdd vss vss sbl sblb bl3 blb3 vdd vss bhars_column
+cbl0 bl0 vss 7f
+cblb0 blb0 vss 7f
+cbl1 bl1 vss 7f
+cblb1 blb1 vss 7f
+cbl2 bl2 vss 7f
+cblb2 blb2 vss 7f
+cbl3 bl3 vss 7f
+cblb3 blb3 vss 7f
 csbl sbl vss 3.3f
 csblb sblb vss 3.3f
 

@@ -1,6 +1,7 @@
 """Pattern testbench results: read errors, flips, low-node rise, order margins and the split at SAE."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -15,6 +16,11 @@ MIDDLE = 0.5
 
 # The split that the untrimmed sense amplifier needs, volts
 SPLIT_FLOOR = 0.2
+
+# Read-current spread of one cell, shared with the read bench
+SPREAD_FILE = Path(__file__).resolve().parent.parent / "benches" / "read_spread.inc"
+
+SEQUENCES = {"pattern": sequence.pattern, "walk": sequence.walk}
 
 
 class PatternError(ValueError):
@@ -259,6 +265,30 @@ def analyse(vectors, cycles, period, spread):
     return figures, details
 
 
+def read_spread(path=SPREAD_FILE):
+    """Sigma over mean of one cell's read current, from the .param line of the read bench's include."""
+    found = re.findall(r"^\.param\s+read_spread\s*=\s*([0-9.eE+-]+)\s*$", Path(path).read_text(), re.MULTILINE)
+    if len(found) != 1:
+        raise PatternError(f"{path} must hold exactly one .param read_spread line")
+    return float(found[0])
+
+
+def accesses(run):
+    """One line for each enabled cycle: the address, the word written and the word read."""
+    lines = []
+    for index, cycle in enumerate(run.cycles):
+        if not cycle.enable:
+            continue
+        sample = run.rise(index + 1) - run.period / 8
+        read = sum(run.bit(f"dout{bit}", sample) << bit for bit in range(sequence.BITS))
+        if cycle.write:
+            lines.append(f"cycle {index:3d}  write  address {cycle.address:2d}  word {cycle.data:04b}")
+        else:
+            verdict = "ok" if read == cycle.data else f"WRONG, {cycle.data:04b} expected"
+            lines.append(f"cycle {index:3d}  read   address {cycle.address:2d}  word {read:04b}  {verdict}")
+    return lines
+
+
 def _worst(found):
     if not found:
         raise PatternError("an order margin found no event to measure")
@@ -269,13 +299,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", help="run folder holding pattern.raw")
     parser.add_argument("--period", type=float, required=True, help="clock period, s")
-    parser.add_argument("--spread", type=float, required=True, help="sigma over mean of the cell read current")
+    parser.add_argument("--sequence", choices=sorted(SEQUENCES), default="pattern")
     parser.add_argument("--raw", default="pattern.raw")
     args = parser.parse_args(argv)
     path = Path(args.folder) / args.raw
     print(f"reading {path}", file=sys.stderr)
+    cycles = SEQUENCES[args.sequence]()
     try:
-        figures, details = analyse(raw.read(path), sequence.pattern(), args.period, args.spread)
+        vectors = raw.read(path)
+        figures, details = analyse(vectors, cycles, args.period, read_spread())
+        if args.sequence == "walk":
+            for line in accesses(Run(vectors, cycles, args.period)):
+                print(line, file=sys.stderr)
     except (raw.RawError, PatternError) as error:
         print(f"pattern: {error}", file=sys.stderr)
         return 1

@@ -19,8 +19,9 @@ def cell_node(row, column, node):
 
 
 def bitline(column, node):
-    """Bitline bl or blb of one column."""
-    return f"{column_instance(column)}.{node}"
+    """Bitline bl or blb of one column: inside the core for word 0, on the macro's own nets otherwise."""
+    bit, word = divmod(column, WORDS)
+    return f"{MACRO}.xg{bit}c0.{node}" if word == 0 else f"{MACRO}.{node}{bit}_{word}"
 
 
 def macro_net(name):

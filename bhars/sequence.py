@@ -60,6 +60,14 @@ def pattern():
     return cycles
 
 
+def walk():
+    """The single-address-bit walk alone: seven writes, then seven reads."""
+    cycles = [IDLE, IDLE]
+    cycles += [Access(True, True, address, data) for address, data in WALK.items()]
+    cycles += [Access(True, False, address, data) for address, data in WALK.items()]
+    return cycles
+
+
 def access():
     """Word 0 of the top row read with data alternating, so dout rises and then falls."""
     address = (ROWS - 1) * WORDS

@@ -1,5 +1,5 @@
 * BHARS column
-.subckt bhars_column wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wwl pre_n col_n din din_n sbl sblb vdd vss
+.subckt bhars_column wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wwl pre_n col_n din din_n sbl sblb bl blb vdd vss
 
 * cells, row 0 nearest the periphery
 xr0 bl blb wl0 wwl vdd vss bhars_cell
@@ -18,10 +18,6 @@ xr12 bl blb wl12 wwl vdd vss bhars_cell
 xr13 bl blb wl13 wwl vdd vss bhars_cell
 xr14 bl blb wl14 wwl vdd vss bhars_cell
 xr15 bl blb wl15 wwl vdd vss bhars_cell
-
-* bitline wire, 48 um at 0.15 fF/um
-cbl bl vss 7f
-cblb blb vss 7f
 
 * periphery
 xpre bl blb pre_n vdd bhars_precharge

@@ -34,34 +34,11 @@ xnsel3b sel3_s col1 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0
 xpinvs3 sel3 col_n3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as pinvs0
 xninvs3 sel3 col_n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as ninvs0
 
-* write word line NAND2 and drivers
-xpw0a wwl0_n sel0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ releases the 11 um driver input for a WWL fall in 0.1 ns at ss 1.62 V
-xpw0b wwl0_n wwl_en vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as pw0a
-xnw0b wwl0_n wwl_en wwl0_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wwl_en arrives last, next to the output; two in series act as 1 um
-xnw0a wwl0_s sel0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as nw0b
-xpd0 wwl0 wwl0_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ WWL of 128 write-access gates, 8 write-driver gates and 41 fF, about 150 fF, rises in 0.15 ns at ss 1.62 V (gmid.csv pfet ss 109 uA/um)
-xnd0 wwl0 wwl0_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ WWL falls before the replica, which is 10% heavier (gmid.csv nfet ss 327 uA/um)
-
-xpw1a wwl1_n sel1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as pw0a
-xpw1b wwl1_n wwl_en vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as pw0a
-xnw1b wwl1_n wwl_en wwl1_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as nw0b
-xnw1a wwl1_s sel1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as nw0b
-xpd1 wwl1 wwl1_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as pd0
-xnd1 wwl1 wwl1_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as nd0
-
-xpw2a wwl2_n sel2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as pw0a
-xpw2b wwl2_n wwl_en vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as pw0a
-xnw2b wwl2_n wwl_en wwl2_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as nw0b
-xnw2a wwl2_s sel2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as nw0b
-xpd2 wwl2 wwl2_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as pd0
-xnd2 wwl2 wwl2_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as nd0
-
-xpw3a wwl3_n sel3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as pw0a
-xpw3b wwl3_n wwl_en vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as pw0a
-xnw3b wwl3_n wwl_en wwl3_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as nw0b
-xnw3a wwl3_s sel3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as nw0b
-xpd3 wwl3 wwl3_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as pd0
-xnd3 wwl3 wwl3_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as nd0
+* write word line drivers
+xwwl0 sel0 wwl_en wwl0 vdd vss bhars_wwl_driver
+xwwl1 sel1 wwl_en wwl1 vdd vss bhars_wwl_driver
+xwwl2 sel2 wwl_en wwl2 vdd vss bhars_wwl_driver
+xwwl3 sel3 wwl_en wwl3 vdd vss bhars_wwl_driver
 
 * replica write word line
 * wl_en first passes a weak NAND2 and inverter loaded like wwl_en. The stage is
@@ -75,12 +52,9 @@ xpmo rwwl_en rwwl_en_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 xnmo rwwl_en rwwl_en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as pma, its fall sets when the replica falls
 xpml vdd rwwl_en vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ three WWL NAND2 pfet inputs that wwl_en also drives
 xnml vss rwwl_en vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ three WWL NAND2 nfet inputs that wwl_en also drives
-xpra rwwl_n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as pw0a, off
-xprb rwwl_n rwwl_en vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as pw0a
-xnrb rwwl_n rwwl_en rwwl_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as nw0b
-xnra rwwl_s vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as nw0b
-xprd rwwl_near rwwl_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as pd0
-xnrd rwwl_near rwwl_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as nd0
+
+* replica driver, select tied high
+xrwwl vdd rwwl_en rwwl_near vdd vss bhars_wwl_driver
 
 * replica write word line load
 * 128 write-access gates of 0.64 um and 8 write-driver gates of 1.0 um make
@@ -99,3 +73,13 @@ xlrwwl6 vss rwwl vss vss sky130_fd_pr__nfet_01v8 w=12.4 l=0.15 ad=3.596 as=3.596
 xlrwwl7 vss rwwl vss vss sky130_fd_pr__nfet_01v8 w=12.4 l=0.15 ad=3.596 as=3.596 pd=25.38 ps=25.38 $ as lrwwl0
 
 .ends bhars_column_decoder
+
+* WWL driver, NAND2 and inverter
+.subckt bhars_wwl_driver sel wwl_en wwl vdd vss
+xpa wwl_n sel vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ releases the 11 um driver input for a WWL fall in 0.1 ns at ss 1.62 V
+xpb wwl_n wwl_en vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnb wwl_n wwl_en s1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series act as 1 um, wwl_en next to the output because it arrives last
+xna s1 sel vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpd wwl wwl_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ WWL of 128 write-access gates, 8 write-driver gates and 41 fF, about 150 fF, rises in 0.15 ns at ss 1.62 V (gmid.csv pfet ss 109 uA/um)
+xnd wwl wwl_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ WWL falls before the replica, which is 10% heavier (gmid.csv nfet ss 327 uA/um)
+.ends bhars_wwl_driver

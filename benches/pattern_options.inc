@@ -1,0 +1,1 @@
+* BHARS pattern bench simulator options
