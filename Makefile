@@ -1,11 +1,12 @@
 # BHARS build
 
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CORNER ?= tt
 export TMPDIR := /tmp
 
-.PHONY: all ctrl gmid stimulus test pattern signoff clean
+.PHONY: all ctrl gmid stimulus requirements test walk pattern layout picture crossings signoff clean
 
 all: ctrl
 
@@ -25,16 +26,37 @@ gmid:
 stimulus:
 	$(PYTHON) scripts/stimulus.py
 
+# Python packages, pinned
+requirements:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
 # Measurement tests
-test:
+test: requirements
 	$(PYTHON) -m pytest -q tests
 
-# Whole macro, one corner
+# Whole macro, seven-address walk, printing each access
+walk: ctrl
+	$(SIGNOFF) sim signoff/bhars.toml walk --corner $(CORNER) --out build/walk
+	grep -E '^cycle' build/walk/spec/walk/$(CORNER)/post.log
+
+# Whole macro, checkerboard pattern, one corner
 pattern: ctrl
-	$(SIGNOFF) sim signoff/bhars.toml pattern --corner $(CORNER)
+	$(SIGNOFF) sim signoff/bhars.toml pattern --corner $(CORNER) --out build/pattern
+
+# Drawn core, GDS under build/gds
+layout: requirements
+	$(PYTHON) scripts/layout.py build/gds
+
+# Picture of the drawn core, committed
+picture: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/gds/bhars_core.gds doc/bhars_core.png
+
+# Shortest bench of each block at the crossings of the ranges, outside CI
+crossings: ctrl
+	$(PYTHON) scripts/crossings.py
 
 # Sign-off, every configuration
-signoff: ctrl
+signoff: ctrl layout
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config || exit 1; \

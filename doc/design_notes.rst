@@ -114,7 +114,10 @@ Pattern run time over 20 minutes
    cell, and device evaluation, not output, takes the time. The controller's 22
    cells are about 300 of some 4,200 transistors, so fewer of them would save
    little. Device bypass (bypass=1) cut the load time by 23% but moved two
-   SAE edges by 26 ps and changed the state dout powers up in, so it is not used.
+   SAE edges by 26 ps and changed the state dout powers up in, so it was left
+   out at first. No read is judged before its address is written, and the
+   pattern figures move far less than those edges, so the pattern benches now
+   use it (next entry).
 
    The whole tt pattern then took 36 minutes of wall time on one thread
    (2,168 s, run ``pattern --corner tt`` beside four other pattern runs, which
@@ -123,6 +126,80 @@ Pattern run time over 20 minutes
    minutes (1,745 s, beside five other pattern runs). It stays over the 20
    minutes of the plan, so the pattern benches keep ``minutes`` and CI runs them
    side by side.
+
+Pattern benches over CI's CPU budget
+   The ten pattern runs took about 370 CPU-minutes, more than the 240 that CI's
+   120 minutes hold on a machine with two cores. Device bypass is now set for
+   the pattern benches only (``benches/pattern_options.inc``), and every other
+   bench keeps the tight settings. The tolerance allowed is no change in any
+   count (errors, flips, order violations, weak splits), 10 ps on each order
+   margin, 5 mV on the weakest split and 0.05 points on the low-node rise.
+
+   The seven-address walk was run at ss and fs with the default options, with
+   bypass=1, and with bypass=1 and reltol=2e-3 (runs ``walk_b0``, ``walk_b1``
+   and ``walk_b2`` of a scratch configuration, three side by side). Every count
+   stayed zero in all six runs.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - ss default
+        - ss bypass
+        - ss bypass, reltol 2e-3
+        - fs default
+        - fs bypass
+        - fs bypass, reltol 2e-3
+      * - order_precharge_ns
+        - 0.5681
+        - 0.5680
+        - 0.5027
+        - 0.4562
+        - 0.4575
+        - 0.3744
+      * - order_wordline_ns
+        - 0.2955
+        - 0.2954
+        - 0.1484
+        - 0.2511
+        - 0.2506
+        - 0.1285
+      * - order_data_ns
+        - 1.6618
+        - 1.6627
+        - 1.5954
+        - 1.3392
+        - 1.3403
+        - 1.2008
+      * - split_mv
+        - 392.83
+        - 392.65
+        - 394.77
+        - 453.36
+        - 453.33
+        - 452.17
+      * - low_rise_pct
+        - 0.4471
+        - 0.4473
+        - 0.2870
+        - 0.4682
+        - 0.4682
+        - 0.3488
+      * - wall time
+        - 3:03
+        - 2:27
+        - 3:03
+        - 1:44
+        - 1:26
+        - 1:18
+
+   Bypass alone stays well inside the tolerance (1.3 ps and 0.18 mV at most).
+   With reltol 2e-3 the wordline order margin halves (147 ps less at ss), far
+   outside it, so reltol stays at its default. The wall times include netlist
+   set-up and the post, and the three runs shared the machine with other
+   simulations, so they show the direction rather than the 0.74 of the
+   analysis time measured before. The low-voltage pattern uses the same file
+   and was not compared on a slice of its own.
 
 Pattern runs killed for memory
    Each pattern run holds about 3.1 GB, and CI runs six side by side on a

@@ -223,3 +223,19 @@ def tap(cell, kind, x0, y0, x1, y1, metal=True, implant=True, well=True):
     if kind == "n" and well:
         rect(cell, "nwell", *body.grow(0.2))
     return {"tap": body, "li1": li1, "met1": met1}
+
+
+def contact_column(cell, x, y0, y1, metal=False, enclosure=0.04):
+    """Contact the diffusion band [y0, y1] at column x up to li1 (and met1); return the boxes."""
+    rows = cut_centres(y0, y1, enclosure)
+    for row in rows:
+        square(cell, "licon", x, row, CUT)
+    shapes = {"li1": rect(cell, "li1", x - 0.085, rows[0] - 0.165, x + 0.085, rows[-1] + 0.165), "rows": rows}
+    if metal:
+        for row in rows:
+            square(cell, "mcon", x, row, CUT)
+        low, high = rows[0] - 0.145, rows[-1] + 0.145
+        if high - low < 0.37:
+            low, high = (low + high) / 2 - 0.185, (low + high) / 2 + 0.185
+        shapes["met1"] = rect(cell, "met1", x - 0.13, low, x + 0.13, high)
+    return shapes

@@ -60,9 +60,9 @@ xrwwl vdd rwwl_en rwwl_near vdd vss bhars_wwl_driver
 * 128 write-access gates of 0.64 um and 8 write-driver gates of 1.0 um make
 * 90 um of gate at L = 0.15 um. The load carries 10% more, 99 um in eight
 * gates, and 10% more wire.
-rrwwl rwwl_near rwwl 120 $ 48 um of met2 down the columns and 88 um of met1 across
-crwwl_near rwwl_near vss 22.5f $ half of 1.1 x 41 fF of wire
-crwwl_far rwwl vss 22.5f $ other half
+rrwwl rwwl_near rwwl 150 $ 248 um of met2 down the columns and 84 um of met1 across
+crwwl_near rwwl_near vss 27.5f $ half of 1.1 x 50 fF of wire
+crwwl_far rwwl vss 27.5f $ other half
 xlrwwl0 vss rwwl vss vss sky130_fd_pr__nfet_01v8 w=12.4 l=0.15 ad=3.596 as=3.596 pd=25.38 ps=25.38 $ 1.1 x 16 write-access gates and one write-driver gate
 xlrwwl1 vss rwwl vss vss sky130_fd_pr__nfet_01v8 w=12.4 l=0.15 ad=3.596 as=3.596 pd=25.38 ps=25.38 $ as lrwwl0
 xlrwwl2 vss rwwl vss vss sky130_fd_pr__nfet_01v8 w=12.4 l=0.15 ad=3.596 as=3.596 pd=25.38 ps=25.38 $ as lrwwl0
@@ -80,6 +80,6 @@ xpa wwl_n sel vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=
 xpb wwl_n wwl_en vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xnb wwl_n wwl_en s1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series act as 1 um, wwl_en next to the output because it arrives last
 xna s1 sel vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpd wwl wwl_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ WWL of 128 write-access gates, 8 write-driver gates and 41 fF, about 150 fF, rises in 0.15 ns at ss 1.62 V (gmid.csv pfet ss 109 uA/um)
+xpd wwl wwl_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ WWL of 128 write-access gates, 8 write-driver gates and 50 fF, about 160 fF, rises in 0.15 ns at ss 1.62 V (gmid.csv pfet ss 109 uA/um)
 xnd wwl wwl_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ WWL falls before the replica, which is 10% heavier (gmid.csv nfet ss 327 uA/um)
 .ends bhars_wwl_driver

@@ -93,7 +93,7 @@ xrwl vdd vdd wl_en rwl_near vdd vss bhars_wl_driver
 * Source and drain sit at vss, so the load is never below the real row, whose
 * bitlines are high.
 rrwl rwl_near rwl 80 $ 88 um of met1 at 0.14 um, 0.125 ohm/sq
-crwl_near rwl_near vss 6.5f $ half of the 13 fF row wire
+crwl_near rwl_near vss 6.5f $ half of 13 fF, above the 12.6 fF of the 84 um row
 crwl_far rwl vss 6.5f $ other half
 xlrwl0 vss rwl vss vss sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82 $ 8 read-access gates of bhars_half
 xlrwl1 vss rwl vss vss sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82 $ 8 read-access gates

@@ -84,6 +84,19 @@ Run the tests:
 
 `make signoff` runs `signoff run` on every configuration in `signoff/`.
 
+## Rows that do not apply
+
+The macro has no amplifier loop and no bias circuit, so loop stability,
+start-up and PSRR are not measured. The sense amplifier is a clocked latch with
+no feedback through a bias, and every block runs from vdd and vss alone.
+
+Power-up has no row either. The cells come up in any state, and the pattern
+writes every address before it reads one. The sense amplifier's SR latch also
+powers up in either state, so dout is undefined until the first read ends. The
+benches set every cell to the inverse of the first data written there
+(`benches/stimulus/array_state.inc`), so that each first write must flip its
+cells, and judge no read before the first write of its address.
+
 ## Requirements
 
 The build needs ngspice 45, yosys with `read_slang`, Python 3 with NumPy and
