@@ -172,9 +172,11 @@ let split0_mv = (sblb_zero - sbl_zero)*1000
 let split1_mv = (sbl_one - sblb_one)*1000
 
 * dout late in each read cycle
-meas tran dout_first find v(dout) at=19n
-meas tran dout0 find v(dout) at=59n
-meas tran dout1 find v(dout) at=99n
+meas tran sample_first find v(dout) at=19n
+meas tran sample_zero find v(dout) at=59n
+meas tran sample_one find v(dout) at=99n
+let dout0 = sample_zero
+let dout1 = sample_one
 
 * WL to dout in the reads of 0 and 1
 meas tran wl_zero when v(wl15)=half rise=3
@@ -186,7 +188,7 @@ let access1_ns = (dout_rise - wl_one)*1e9
 
 * count wrong reads and splits of the wrong sign
 let errors = 0
-if dout_first < half
+if sample_first < half
   let errors = errors + 1
 end
 if dout0 > half

@@ -4,6 +4,7 @@
 import argparse
 import csv
 import os
+import re
 import subprocess
 import sys
 import time
@@ -158,14 +159,26 @@ def run_all(config_path, todo, most, most_macro):
     return done
 
 
+NUMBER = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)\b")
+ROW = re.compile(r"^row (\S+), (.*)$")
+
+
 def read_figures(corner, bench):
-    """Figures as signoff sim printed them for this run."""
+    """Figures and row verdicts of one run.
+
+    The summary line of signoff sim shortens long lists, so the figures come from
+    the run's own ngspice and script logs, and the summary fills in the rest.
+    """
     figures = {}
+    verdicts = {}
     log = OUT / "runs" / corner / f"{bench}.log"
     if not log.exists():
-        return figures
+        return figures, verdicts
     prefix = f"{bench} {corner}"
     for line in log.read_text(errors="replace").splitlines():
+        row = ROW.match(line)
+        if row:
+            verdicts[row.group(1)] = row.group(2)
         if not line.startswith(prefix) or ":" not in line:
             continue
         for item in line.split(":", 1)[1].split(","):
@@ -174,7 +187,12 @@ def read_figures(corner, bench):
                 figures[name.strip().lower()] = float(value)
             except ValueError:
                 pass
-    return figures
+    for path in sorted((OUT / "runs" / corner / bench / "spec" / bench).glob("*/*.log")):
+        for line in path.read_text(errors="replace").splitlines():
+            match = NUMBER.match(line)
+            if match:
+                figures[match.group(1).lower()] = float(match.group(2))
+    return figures, verdicts
 
 
 def judge(value, kind, limit):
@@ -198,7 +216,7 @@ def results(corners, rows, done):
         for corner in corners:
             name = corner["name"]
             code = done.get((bench, name))
-            figures = read_figures(name, bench)
+            figures, verdicts = read_figures(name, bench)
             folder = OUT / "runs" / name / bench
             texts = []
             failed = code != 0
@@ -221,6 +239,8 @@ def results(corners, rows, done):
                 value = figures.get(figure)
                 sign = "<=" if kind == "max" else ">="
                 good = judge(value, kind, limit)
+                if row_name is not None and row_name in verdicts:
+                    good = good and verdicts[row_name].startswith("met")
                 label = f"{figure} {number(value)} {sign} {number(limit)}"
                 if sampled:
                     label += " (nominal)"

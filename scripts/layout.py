@@ -153,8 +153,10 @@ def draw_write_driver(cell):
     poly_contact(cell, 2.875, -2.165, top="met1", npc=False)
     poly_contact(cell, WWL_X, -2.675, top="met2", horizontal=True, npc=False)
     rect(cell, "npc", 2.18, -2.86, 3.06, -1.54)
-    rect(cell, "met1", 0, -1.84, 2.48, -1.61)
-    rect(cell, "met1", 0, -2.28, 2.99, -2.05)
+
+    # din_n and din cross the whole pitch into the next columns, so BL and BLB see the same crossings
+    rect(cell, "met1", 0, -1.84, WIDTH, -1.61)
+    rect(cell, "met1", 0, -2.28, WIDTH, -2.05)
     rect(cell, "met2", WWL_X - 0.13, -2.675, WWL_X + 0.13, 0)
 
     # bitline ends to BL and BLB, source to the p-tap of row 0
@@ -189,8 +191,8 @@ def draw_precharge_mux(cell, outputs):
 
     # pre_n bar and contact
     rect(cell, "poly", 1.5, -4.915, 2.92, -4.765)
-    poly_contact(cell, 1.5, -4.84, top="met1", horizontal=True)
-    rect(cell, "met1", 0, -4.955, 1.685, -4.725)
+    poly_contact(cell, 1.5, -4.805, top="met1", horizontal=True)
+    rect(cell, "met1", 0, -4.92, WIDTH, -4.69)
 
     # mux legs: bl | col_n | left output, right output | col_n | blb
     rect(cell, "diff", 1.55, -6.59, 2.3, -5.75)
@@ -199,7 +201,7 @@ def draw_precharge_mux(cell, outputs):
         rect(cell, "poly", x, -6.975, x + 0.15, -5.62)
     rect(cell, "poly", 1.85, -6.975, 3.39, -6.825)
     poly_contact(cell, CENTRE, -6.9, top="met1", horizontal=True)
-    rect(cell, "met1", 0, -7.015, CENTRE + 0.185, -6.785)
+    rect(cell, "met1", 0, -7.015, WIDTH, -6.785)
 
     # bitline contacts and their straps to BL and BLB
     for x, y0, y1, line in ((2.17, -4.64, -3.8, BL_X), (3.07, -4.64, -3.8, BLB_X),
@@ -241,17 +243,21 @@ def draw_core(lib, body, sense, pins):
     sources["vdd"] = (VDD_X, 0)
 
     # sense amplifier below, its top pins reached over met1 tracks
-    (left, bottom), (right, top) = sense.bounding_box()
-    origin = (snap(-1.5 - left), snap(-10.4 - top))
-    core.add(gdstk.Reference(sense, origin))
     tracks = {"vdd": -7.6, "vss": -8.2, "sbl": -8.8, "sblb": -9.4}
+    (left, bottom), (right, top) = sense.bounding_box()
+    middle = (left + right) / 2
+    near = max(pins[net].cx for net in tracks if pins[net].cx < middle)
+    origin = (snap(VSS_X - 0.5 - near), snap(-10.4 - top))
+    core.add(gdstk.Reference(sense, origin))
     for net, level in tracks.items():
         pin = pins[net]
         x = snap(origin[0] + pin.cx)
-        pin_top = snap(origin[1] + pin.y1)
-        rect(core, "met1", x - 0.15, pin_top - 0.3, x + 0.15, pin_top + 0.45)
-        via1(core, x, pin_top + 0.3)
-        rect(core, "met2", x - 0.13, pin_top + 0.3, x + 0.13, level)
+        if min(abs(x - source[0]) for source in sources.values()) < 0.45:
+            raise SystemExit(f"sense pin {net} at x = {x} lands on a met2 line of the column")
+        clear = snap(origin[1] + top + 0.3)
+        rect(core, "met1", origin[0] + pin.x0, origin[1] + pin.y0, origin[0] + pin.x1, clear + 0.15)
+        via1(core, x, clear)
+        rect(core, "met2", x - 0.13, clear, x + 0.13, level)
         via1(core, x, level)
         source_x, source_y = sources[net]
         rect(core, "met1", min(x, source_x) - 0.15, level - 0.15, max(x, source_x) + 0.15, level + 0.15)
@@ -269,7 +275,7 @@ def draw_core(lib, body, sense, pins):
     port(core, "vdd", "met1", 0.1, HEIGHT)
     port(core, "din_n", "met1", 0.1, inputs["din_n"])
     port(core, "din", "met1", 0.1, inputs["din"])
-    port(core, "pre_n", "met1", 0.1, -4.84)
+    port(core, "pre_n", "met1", 0.1, -4.805)
     port(core, "col_n", "met1", 0.1, -6.9)
     return core
 

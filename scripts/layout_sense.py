@@ -14,10 +14,16 @@ NAME = "bhars_sense"
 PORTS = ("sbl", "sblb", "sae", "dout", "vdd", "vss")
 TOP_PINS = ("sbl", "sblb", "vdd", "vss")
 
-# met1 trunks from the cell's edge inwards. The left half mirrors the right, and nets
-# common to both halves get a trunk on each side, so both halves see the same coupling.
-LEFT_TRUNKS = ("dout", "sae", "vdd", "vss", "sbl", "q", "outl", "dil", "tail")
-RIGHT_TRUNKS = ("dout", "sae", "vdd", "vss", "sblb", "qb", "outr", "dir", "tail")
+# Ports run on met1 trunks from the cell's edge inwards, the nets common to both halves
+# on each side. The latch's own nets run on met3 over the middle of the rows, which keeps
+# their tracks short; left mirrors right about the axis.
+LEFT_TRUNKS = ("dout", "sae", "vdd", "vss", "sbl")
+RIGHT_TRUNKS = ("dout", "sae", "vdd", "vss", "sblb")
+MIDDLE_TRUNKS = ("q", "outl", "dil", "tail", "dir", "outr", "qb")
+MET3 = (70, 20)
+VIA2 = (69, 44)
+MIDDLE_PITCH = 0.8
+MIDDLE_WIDTH = 0.4
 MIRROR = {"dil": "dir", "outl": "outr", "q": "qb", "sbl": "sblb"}
 MIRROR.update({right: left for left, right in MIRROR.items()})
 TRACK_ORDER = ("vss", "vdd", "sae", "dout", "sbl", "q", "outl", "dil", "tail",
@@ -190,9 +196,38 @@ def draw_column(cell, x, rows):
     rect(cell, "met1", x - 0.115, low, x + 0.115, high)
 
 
-def ordered(nets):
-    """Put the nets of one channel in order, the left half of the latch mirroring the right."""
-    return sorted(set(nets), key=TRACK_ORDER.index)
+def stack(up, down):
+    """Order one channel's tracks bottom up, one per net where the drops allow.
+
+    A drop from the row below must end under any drop of another net from the row
+    above that it would touch, so those pairs set the order. Where they cannot all
+    hold, the two rows get tracks of their own, as two channels would.
+    """
+    order = {net: TRACK_ORDER.index(net) for net in {*up.values(), *down.values()}}
+    after = {net: set() for net in order}
+    for x_up, net_up in up.items():
+        for x_down, net_down in down.items():
+            if net_up != net_down and abs(x_up - x_down) < 0.41:
+                after[net_up].add(net_down)
+    levels, waiting = [], {net: 0 for net in order}
+    for targets in after.values():
+        for net in targets:
+            waiting[net] += 1
+    ready = [net for net, count in waiting.items() if not count]
+    while ready:
+        partner = MIRROR.get(levels[-1][0]) if levels else None
+        net = partner if partner in ready else min(ready, key=order.get)
+        ready.remove(net)
+        sides = ({"up"} if net in up.values() else set()) | ({"down"} if net in down.values() else set())
+        levels.append((net, sides))
+        for target in after[net]:
+            waiting[target] -= 1
+            if not waiting[target]:
+                ready.append(target)
+    if len(levels) < len(order):
+        levels = [(net, {"up"}) for net in sorted(set(up.values()), key=order.get)]
+        levels += [(net, {"down"}) for net in sorted(set(down.values()), key=order.get)]
+    return levels
 
 
 def draw_sense(lib):
@@ -214,18 +249,17 @@ def draw_sense(lib):
     for net in PORTS:
         shared[net] += 2
 
-    # first pass for the nets of every channel
+    # first pass for the drops of every row, about an axis at x = 0
     for row in rows:
-        draw_row(gdstk.Cell("probe"), row, 0.0, 0.0, shared)
-    channels = {}
-    for index, row in enumerate(rows):
-        channels[(index, "down")] = ordered(row.down.values())
-        channels[(index, "up")] = ordered(row.up.values())
-    uses = Counter(net for nets in channels.values() for net in nets)
+        draw_row(gdstk.Cell("probe"), row, row_left(row, 0.0), 0.0, shared)
+    channels = [stack(rows[index - 1].up if index else {}, rows[index].down if index < len(rows) else {})
+                for index in range(len(rows) + 1)]
+    uses = Counter(net for levels in channels for net, _ in levels)
     trunks = {net for net in uses if uses[net] > 1 or net in PORTS}
     left = [net for net in LEFT_TRUNKS if net in trunks]
     right = [net for net in RIGHT_TRUNKS if net in trunks]
-    missing = trunks - {*left, *right}
+    middle = [net for net in MIDDLE_TRUNKS if net in trunks]
+    missing = trunks - {*left, *right, *middle}
     if missing:
         raise ValueError(f"no trunk for {', '.join(sorted(missing))}")
     half = max(max(-row_left(row, 0.0), row_left(row, 0.0) + row_width(row)) for row in rows)
@@ -236,40 +270,56 @@ def draw_sense(lib):
     for i, net in enumerate(reversed(right)):
         trunk_x.setdefault(net, []).append(snap(inner_right + TRUNK_PITCH * i))
     width = snap(max(max(xs) for xs in trunk_x.values()) + TRUNK_WIDTH / 2 + MARGIN)
+    for i, net in enumerate(middle):
+        trunk_x[net] = [snap(axis + MIDDLE_PITCH * (i - (len(middle) - 1) / 2))]
 
-    # rows and tracks, bottom up
+    # channels and rows, bottom up
     tracks = []
     y = 0.6
-    for index, row in enumerate(rows):
-        row.up, row.down = {}, {}
-        track_y = {}
-        for net in channels[(index, "down")]:
-            track_y[net] = snap(y)
-            y += TRACK_PITCH
-        contact_y = y - TRACK_PITCH + 0.6
-        bottom = snap(contact_y + CONTACT_DROP)
-        shape = draw_row(cell, row, row_left(row, axis), bottom, shared)
-        for x, net in row.down.items():
-            rect(cell, "met1", x - 0.115, track_y[net], x + 0.115, shape["contact"])
-            via1(cell, x, track_y[net])
-        tracks += [(index, net, track_y[net], xs) for net, xs in group(row.down).items()]
+    for index, levels in enumerate(channels):
+        level_y = {(net, side): snap(y + TRACK_PITCH * i) for i, (net, sides) in enumerate(levels) for side in sorted(sides)}
+        drops = []
+        if index:
+            below = rows[index - 1]
+            for x, net in below.up.items():
+                level = level_y[(net, "up")]
+                rect(cell, "met1", x - 0.115, below.bottom + 0.1, x + 0.115, level)
+                drops.append((x, net, level))
+        if index < len(rows):
+            row = rows[index]
+            contact_y = y + TRACK_PITCH * max(len(levels) - 1, 0) + 0.6
+            row.up, row.down = {}, {}
+            shape = draw_row(cell, row, row_left(row, axis), snap(contact_y + CONTACT_DROP), shared)
+            for x, net in row.down.items():
+                level = level_y[(net, "down")]
+                rect(cell, "met1", x - 0.115, level, x + 0.115, shape["contact"])
+                drops.append((x, net, level))
+            y = shape["top"] + 0.45
+        else:
+            y += TRACK_PITCH * len(levels)
 
-        y = shape["top"] + 0.45
-        track_y = {}
-        for net in channels[(index, "up")]:
-            track_y[net] = snap(y)
-            y += TRACK_PITCH
-        for x, net in row.up.items():
-            rect(cell, "met1", x - 0.115, bottom + 0.1, x + 0.115, track_y[net])
-            via1(cell, x, track_y[net])
-        tracks += [(index + 0.5, net, track_y[net], xs) for net, xs in group(row.up).items()]
-    height = snap(y + 0.1)
+        # vias; two drops of one net closer than the via spacing share one via
+        placed = {}
+        for x, net, level in sorted(drops):
+            last = placed.get((net, level))
+            if last is not None and x - last < 0.41:
+                rect(cell, "met1", last, level - 0.16, x, level + 0.16)
+                continue
+            via1(cell, x, level)
+            placed[(net, level)] = x
+        for (net, level), xs in group({(x, net, level): (net, level) for x, net, level in drops}).items():
+            side = next(side for (name, side), at in level_y.items() if name == net and at == level)
+            tracks.append(((index, side), net, level, [x for x, _, _ in xs]))
+    height = snap(y - TRACK_PITCH + 0.45)
 
     # met2 tracks out to their trunks; a matched net's track also covers the mirror image of its partner's
     spans, reach = {}, {}
     for channel, net, level, xs in tracks:
         for x in trunk_x.get(net, []):
-            via1(cell, x, level)
+            (via2 if net in middle else via1)(cell, x, level)
+            for near in xs:
+                if abs(near - x) < 0.6:
+                    rect(cell, "met2", min(near, x), level - 0.16, max(near, x), level + 0.16)
             xs.append(x)
             low, high = spans.get(net, (level, level))
             spans[net] = (min(low, level), max(high, level))
@@ -287,10 +337,13 @@ def draw_sense(lib):
         low, high = spans[net]
         if net in TOP_PINS:
             high = height
-        if net not in TOP_PINS or net in ("vdd", "vss"):
+        if net in ("sae", "dout", "vdd", "vss"):
             low = 0.0
         for x in xs:
-            rect(cell, "met1", x - TRUNK_WIDTH / 2, low, x + TRUNK_WIDTH / 2, high)
+            if net in middle:
+                layer(cell, MET3, x - MIDDLE_WIDTH / 2, low - 0.2, x + MIDDLE_WIDTH / 2, high + 0.2)
+            else:
+                rect(cell, "met1", x - TRUNK_WIDTH / 2, low, x + TRUNK_WIDTH / 2, high)
         x = xs[0]
         if net in TOP_PINS:
             pins[net] = Box(snap(x - TRUNK_WIDTH / 2), snap(height - 0.5), snap(x + TRUNK_WIDTH / 2), height)
@@ -308,6 +361,18 @@ def draw_sense(lib):
     rect(cell, "nwell", left_edge - 0.2, low - 0.2, right_edge + 0.2, high + 0.2)
     rect(cell, "boundary", 0, 0, width, height)
     return cell, pins
+
+
+def layer(cell, number, x0, y0, x1, y1):
+    """Draw a rectangle on a layer that layout_devices does not name."""
+    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=number[0], datatype=number[1]))
+
+
+def via2(cell, x, y):
+    """Draw a met2-to-met3 via at (x, y) with its met2 pad."""
+    layer(cell, VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    rect(cell, "met2", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    layer(cell, MET3, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
 def group(drops):
