@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 export TMPDIR := /tmp
 
-.PHONY: all ctrl gmid stimulus requirements test walk pattern layout picture crossings signoff clean
+.PHONY: all ctrl gmid stimulus requirements test walk pattern layout picture crossings spread signoff clean
 
 all: ctrl
 
@@ -51,8 +51,12 @@ layout: requirements
 picture: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/gds/bhars_core.gds doc/bhars_core.png
 
+# Read-current spread of the drawn cell at every corner and supply, into benches/read_spread.inc
+spread: layout
+	$(PYTHON) scripts/read_spread.py
+
 # Shortest bench of each block at the crossings of the ranges, outside CI
-crossings: ctrl
+crossings: ctrl layout
 	$(PYTHON) scripts/crossings.py
 
 # Sign-off, every configuration

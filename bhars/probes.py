@@ -5,17 +5,21 @@ from .sequence import BITS, ROWS, WORDS
 MACRO = "xmacro"
 COLUMNS = BITS * WORDS
 
-
-def column_instance(column):
-    """Column 4b+0 of every bit group sits in the core, the others stand alone."""
-    bit, word = divmod(column, WORDS)
-    name = f"{MACRO}.xg{bit}c{word}"
-    return f"{name}.xcol" if word == 0 else name
+# The benches simulate the drawn core extracted: a flat subcircuit whose inner
+# nets keep the schematic's path with "_" for "." (xcol.xr3.q becomes
+# xcol_xr3_q). signoff renames such probes only on instances at a deck's top
+# level, and the cores sit inside xmacro, so the names are written flat here.
+# The cells of the stand-alone columns keep q and qb either way.
+CORE_FLAT = True
 
 
 def cell_node(row, column, node):
-    """Storage node q or qb of one cell."""
-    return f"{column_instance(column)}.xr{row}.{node}"
+    """Storage node q or qb of one cell: column 4b+0 of every bit group sits in the core, the others stand alone."""
+    bit, word = divmod(column, WORDS)
+    if word != 0:
+        return f"{MACRO}.xg{bit}c{word}.xr{row}.{node}"
+    core = f"{MACRO}.xg{bit}c0"
+    return f"{core}.xcol_xr{row}_{node}" if CORE_FLAT else f"{core}.xcol.xr{row}.{node}"
 
 
 def bitline(column, node):

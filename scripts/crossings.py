@@ -96,6 +96,8 @@ def write_config(config, limits, corners, rows):
     parts.append(table("[models]", limits["models"]))
     parts.append(table("[spice]", config["spice"]))
     parts.append(table("[library]", config["library"]))
+    for cell in config.get("cell", []):
+        parts.append(table("[[cell]]", cell))
     for corner in corners:
         parts.append(table("[[corner]]", corner))
     for bench in config["bench"]:
@@ -317,7 +319,9 @@ def write_doc(corners, table_rows):
         "The signed-off corners move process, supply and temperature together. The",
         "specification's ranges also allow crossings of them, so each block's shortest",
         "bench is run once more, outside CI, at the crossings below. Each run is nominal",
-        "(no mismatch) and uses the schematics with their estimated wire loads.",
+        "(no mismatch). Where a bench instances the drawn cell or core, it simulates their",
+        "extracted netlists (capacitance only); the other blocks are schematics with",
+        "their estimated wire loads.",
         "",
         "You can repeat the set with ``python3 scripts/crossings.py``. It writes its",
         "configuration to ``build/crossings/crossings.toml`` and each run to a folder",
@@ -364,7 +368,8 @@ def write_doc(corners, table_rows):
         "-----------------",
         "",
         "The res and cap settings of a corner move only the kit's own resistors and",
-        "capacitors. The benches load the blocks with fixed wire estimates, so the passive",
+        "capacitors. The benches load the blocks with fixed wire estimates and the fixed",
+        "capacitances that Magic extracted from the drawn cell and core, so the passive",
         "crossings change a figure only where a kit passive is placed. "
         f"ss_passive_low and ss_cold differ only in res and cap, and {len(same)} of "
         f"{len(BENCHES)} benches print the same figures at both"

@@ -118,7 +118,11 @@ def saved():
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="benches/stimulus")
-    folder = Path(parser.parse_args().out)
+    parser.add_argument("--schematic", action="store_true",
+                        help="name the core's inner nets hierarchically, for signoff sim --schematic")
+    args = parser.parse_args()
+    probes.CORE_FLAT = not args.schematic
+    folder = Path(args.out)
     folder.mkdir(parents=True, exist_ok=True)
     files = {f"{name}.inc": sources(make(), period, speed) for name, (make, period, speed) in BENCHES.items()}
     files["array_state.inc"] = initial_state()
