@@ -35,12 +35,12 @@ test: requirements
 	$(PYTHON) -m pytest -q tests
 
 # Whole macro, seven-address walk, printing each access
-walk: ctrl
+walk: ctrl layout
 	$(SIGNOFF) sim signoff/bhars.toml walk --corner $(CORNER) --out build/walk
 	grep -E '^cycle' build/walk/spec/walk/$(CORNER)/post.log
 
 # Whole macro, checkerboard pattern, one corner
-pattern: ctrl
+pattern: ctrl layout
 	$(SIGNOFF) sim signoff/bhars.toml pattern --corner $(CORNER) --out build/pattern
 
 # Drawn core, GDS under build/gds

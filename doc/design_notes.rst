@@ -89,6 +89,23 @@ Replica loads after the cell grew
    the new widths (WL: four gates of 5.12 um, WWL: eight of 12.4 um, still 10%
    over the real line).
 
+Drivers written out by hand
+   The row decoder wrote each of its sixteen WL drivers out by hand, and the
+   column decoder its four WWL drivers, so a size changed in one place could
+   differ from its neighbours. Each is now one subcircuit (bhars_wl_driver,
+   bhars_wwl_driver) instanced sixteen and four times, with the reasons for its
+   sizes once. The decoders bench on the schematic, at tt and ss, run at the
+   revision before and the revision after the change with nothing else
+   changed, printed the same 44 figures to every digit: t_wl_up 2.494 ns and
+   t_wwl_up 2.699 ns at tt, 2.684 ns and 3.002 ns at ss, in both, 0 ps apart
+   on all 13 timing figures.
+
+Replica loads after the cell was drawn
+   The drawn cell is 5.24 by 3.87 um, so a WWL runs 248 um of met2 down its
+   four columns, not the 48 um first estimated. The WWL wire estimate rose from
+   41 to 50 fF and the replica WWL from 120 ohm and 45 fF to 150 ohm and 55 fF,
+   still 10% over the real line.
+
 Whole macro
 -----------
 
@@ -207,3 +224,49 @@ Pattern runs killed for memory
    ``pattern_low`` runs were killed by the kernel for memory, because further
    ngspice runs had been started beside CI by hand. Nothing else heavy runs beside
    ``.ci/run`` now; six pattern runs at a time leave about 4 GB free.
+
+Drawn core
+----------
+
+Sense amplifier tracks crossing
+   The first placement of the sense amplifier ran every net on a met1 trunk at
+   the cell's sides, and each channel between rows kept one fixed order of
+   tracks, so a drop from the row below could cross the drop of another net from
+   the row above; Magic's full rules failed at the vias and on met2. The latch's
+   own nets now run on met3 over the middle of the rows, left mirroring right,
+   and each channel orders its tracks so that no drop crosses another net's drop,
+   giving each row a track of its own where no order serves. DRC and LVS of
+   bhars_core then passed (``signoff run signoff/bhars_core.toml``).
+
+Core probes lost in the extracted netlist
+   The macro's benches set and save the core's storage nodes as
+   ``xmacro.xg0c0.xcol.xr0.q``. The extracted core is one flat subcircuit, where
+   that net is ``xcol_xr0_q``, and signoff renames such probes only on instances
+   at a deck's top level, while the cores sit inside xmacro; ngspice stopped with
+   ".ic syntax error" (run ``access --corner tt``). ``bhars/probes.py`` now names
+   the core's inner nets flat, and ``scripts/stimulus.py --schematic`` writes
+   the hierarchical names for a ``signoff sim --schematic`` run.
+
+Read-current spread wider on the drawn cell
+   The weakest split was scaled with a spread of 0.16, typed in from one
+   cell_read run at ss and 1.3 V on the schematic. The drawn cell, extracted,
+   over 30 samples at every corner and both supplies, gives 0.187 at fs and
+   1.3 V (36.1 uA mean, 6.75 uA sigma), where the slow nfet read stack has the
+   least overdrive; ss at 1.3 V gives 0.165 (``make spread``). The weakest cell
+   now reads with 0.43 of the mean split instead of 0.52; ``benches/read_spread.inc``
+   is written by ``scripts/read_spread.py`` and read by both the read bench and
+   the pattern analysis.
+
+Access slower on the extracted core
+   At ss the access rows on this revision's schematic gave 2.51 ns at full
+   speed (85 C) and 6.18 ns at 1.3 V (0 C), run ``access --corner ss
+   --schematic`` and ``access_low --corner ss --schematic`` with the
+   hierarchical probe names. With the core extracted they give 3.43 ns and
+   7.89 ns (0 C), runs ``access --corner ss`` and ``access_low --corner ss``,
+   0.92 and 1.71 ns more, inside the limits of 5 and 15 ns and the stretch of
+   10 ns. The extracted sense amplifier carries 12.3 fF on each of outl and
+   outr, 9.7 to 10.2 fF on dil and dir and 15.3 fF on sae, which the schematic
+   holds none of, because the latch's met3 tracks run the height of its nine
+   rows (43.4 um). How the 0.92 ns divides between SAE, the latch and the
+   output stage was not split by a run; a shorter sense amplifier, with its
+   rows side by side in the four columns' 21 um, is the next layout step.

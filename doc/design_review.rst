@@ -3,7 +3,8 @@ Design review findings
 
 The plan was reviewed twice before and during the first circuit. The first review
 found R1 to R10. The second review, done by reading the plan and the specification
-with nothing simulated, found S1 to S5. Every case below held for the plan as it
+with nothing simulated, found S1 to S5. A third review, of the first whole circuit
+with every corner simulated on the schematic, found V1 to V7. Every case below held for the plan as it
 stood. The table gives the failing case, its severity, the fix and the test or run
 that covers it. Where nothing covers a case yet, the reason is given and the part
 stands in ``signoff/pending``.
@@ -134,3 +135,62 @@ stands in ``signoff/pending``.
        The pattern bench counts any SAE rise or dout edge in a write as an error.
      - ``pattern.sae_in_write`` and ``pattern.dout_moves_in_write``, part of
        ``pattern.errors``
+   * - V1
+     - CI reran the whole tt pattern for the column-decoder fault, 29 of its 86
+       minutes, for a slip that a few cycles show.
+     - CI over time
+     - The fault is aimed at ``walk_tt``, a row on the seven-address walk at tt
+       (seven writes and seven reads, one address bit set in each), which a
+       write that reaches all four words of a row fails. function_tt keeps the
+       whole pattern.
+     - the fault's short row, ``walk_tt`` in the faults stage of ``signoff run``
+   * - V2
+     - The estimated wire capacitors sat inside bhars_column, so LVS of the drawn
+       core would meet ideal elements, and extraction would count the wires twice.
+     - layout unverifiable, wires counted twice
+     - The capacitors moved to bhars_macro, which stays schematic, and were
+       re-estimated from the drawn cell (5.24 by 3.87 um): 9.3 fF on each bitline
+       of a stand-alone column, 9.4 fF on each WL, 12.6 fF on WWL0 and 50 fF on
+       WWL1 to WWL3. The macro's benches simulate the extracted core in each bit
+       group and the extracted cell in the other columns.
+     - LVS of bhars_core in ``signoff/bhars_core.toml``; access_1v62 and
+       access_1v3 on the extracted core: 3.43 ns and 7.89 ns at ss, 0 C (runs
+       ``access --corner ss`` and ``access_low --corner ss``)
+   * - V3
+     - The row decoder wrote each of its sixteen WL drivers out by hand, and the
+       column decoder its four WWL drivers likewise.
+     - sizes kept in many places
+     - One WL driver subcircuit instanced sixteen times and one WWL driver
+       instanced four times, each with the reasons for its sizes once.
+     - decoders bench before and after, at tt and ss: all 44 figures equal to
+       the printed digits, 0 ps on every one of the 13 timing figures (t_wl_up
+       2.494 ns at tt and 2.684 ns at ss both times; design notes, decoders)
+   * - V4
+     - The pattern post and the read bench judged the weakest split with a
+       read-current spread of 0.16 typed in twice, from one cell_read run at ss
+       and 1.3 V on the schematic.
+     - margin judged on a guess
+     - One file, ``benches/read_spread.inc``, which both read, written by
+       ``make spread`` from 30 samples of cell_read on the extracted cell at every
+       corner and both supplies. The widest is 0.187 at fs and 1.3 V, used as 0.19.
+     - ``make spread``, runs in ``build/read_spread/CORNER_SUPPLY``; read and
+       pattern benches
+   * - V5
+     - Neither the README nor the documents said which of the field's usual rows
+       do not apply (loop stability, start-up, PSRR) and what stands in for
+       power-up.
+     - reviewer looks for missing rows
+     - A section of the README, Rows that do not apply.
+     - read, not a run
+   * - V6
+     - On a fresh clone, ``make test`` stopped with "No module named pytest",
+       because only ``.ci/run`` installed NumPy and pytest.
+     - set-up fails
+     - ``make test`` first installs the pinned ``requirements.txt``.
+     - ``make test`` in ``.ci/run``, on a clean clone with an empty HOME
+   * - V7
+     - ``.ci/run`` ran ``signoff run -j 6`` whatever the core count.
+     - CI over time on a smaller machine
+     - It takes the smaller of the core count and six, and prints the wall time
+       and CPU-minutes of each ``signoff run`` and their sum.
+     - ``.ci/run``'s own output

@@ -71,18 +71,28 @@ numerical.
 
 ## Use
 
-Simulate the checkerboard pattern on the whole macro at typical:
+Write and read the macro at typical, seven addresses with each address bit
+walked alone, at full speed:
 
-    make pattern
+    make walk
 
-It runs ngspice on one thread and took 29 minutes at tt beside five other
-pattern runs (see the run-time entry of the design notes).
+It draws the core, simulates the whole macro with the drawn core extracted,
+and prints each access: its cycle, whether it writes or reads, its address, the
+word written and the word read. It takes about three minutes on one thread.
+The whole checkerboard pattern has its own target, `make pattern` (tt,
+full speed, about half an hour), and `make pattern CORNER=ss` runs another
+corner.
 
 Run the tests:
 
     make test
 
-`make signoff` runs `signoff run` on every configuration in `signoff/`.
+It installs the Python packages in `requirements.txt` first. `make signoff`
+runs `signoff run` on every configuration in `signoff/`, `make picture`
+remakes `doc/bhars_core.png` from the drawn core, `make spread` remeasures
+the cell's read-current spread (`benches/read_spread.inc`), and
+`make crossings` runs each block's shortest bench at the crossings of the
+specification's ranges (`doc/crossings.rst`).
 
 ## Rows that do not apply
 
