@@ -225,6 +225,13 @@ Pattern runs killed for memory
    ngspice runs had been started beside CI by hand. Nothing else heavy runs beside
    ``.ci/run`` now; six pattern runs at a time leave about 4 GB free.
 
+   The same happened once more while ``make crossings`` ran: with two
+   whole-macro runs of its own and five started beside it by hand, seven held
+   22 of the 23 GB, and the kernel killed the crossing's access run at
+   ff_passive_high and a pattern_low run started by hand. The crossing's access
+   runs were then repeated alone (``python3 scripts/crossings.py --only access
+   --jobs 1 --macro-jobs 1``), which also rewrote ``doc/crossings.rst``.
+
 Drawn core
 ----------
 

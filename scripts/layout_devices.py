@@ -171,19 +171,9 @@ def fet(cell, kind, x, y, w, l, fingers=1, metal=True, contacted=None,
             li1.append(None)
             met1.append(None)
             continue
-        rows = cut_centres(y, y + w, 0.04)
-        for row in rows:
-            square(cell, "licon", centre, row, CUT)
-        li1.append(rect(cell, "li1", centre - 0.085, rows[0] - 0.165, centre + 0.085, rows[-1] + 0.165))
-        if metal:
-            for row in rows:
-                square(cell, "mcon", centre, row, CUT)
-            low, high = rows[0] - 0.145, rows[-1] + 0.145
-            if high - low < 0.37:
-                low, high = (low + high) / 2 - 0.185, (low + high) / 2 + 0.185
-            met1.append(rect(cell, "met1", centre - 0.115, low, centre + 0.115, high))
-        else:
-            met1.append(None)
+        shapes = contact_column(cell, centre, y, y + w, metal=metal, met1_half=0.115)
+        li1.append(shapes["li1"])
+        met1.append(shapes.get("met1"))
 
     # implant and well
     rect(cell, "nsdm" if kind == "n" else "psdm", *diff.grow(IMPLANT_ENCLOSURE))
@@ -225,7 +215,7 @@ def tap(cell, kind, x0, y0, x1, y1, metal=True, implant=True, well=True):
     return {"tap": body, "li1": li1, "met1": met1}
 
 
-def contact_column(cell, x, y0, y1, metal=False, enclosure=0.04):
+def contact_column(cell, x, y0, y1, metal=False, enclosure=0.04, met1_half=0.13):
     """Contact the diffusion band [y0, y1] at column x up to li1 (and met1); return the boxes."""
     rows = cut_centres(y0, y1, enclosure)
     for row in rows:
@@ -237,5 +227,5 @@ def contact_column(cell, x, y0, y1, metal=False, enclosure=0.04):
         low, high = rows[0] - 0.145, rows[-1] + 0.145
         if high - low < 0.37:
             low, high = (low + high) / 2 - 0.185, (low + high) / 2 + 0.185
-        shapes["met1"] = rect(cell, "met1", x - 0.13, low, x + 0.13, high)
+        shapes["met1"] = rect(cell, "met1", x - met1_half, low, x + met1_half, high)
     return shapes

@@ -133,4 +133,4 @@ def test_missing_net_fails():
 
 
 def test_missing_raw_file_fails(tmp_path):
-    assert pattern.main([str(tmp_path), "--period", "20e-9", "--spread", "0.05"]) == 1
+    assert pattern.main([str(tmp_path), "--period", "20e-9"]) == 1
