@@ -265,15 +265,38 @@ Read-current spread wider on the drawn cell
    the pattern analysis.
 
 Access slower on the extracted core
-   At ss the access rows on this revision's schematic gave 2.51 ns at full
-   speed (85 C) and 6.18 ns at 1.3 V (0 C), run ``access --corner ss
-   --schematic`` and ``access_low --corner ss --schematic`` with the
-   hierarchical probe names. With the core extracted they give 3.43 ns and
-   7.89 ns (0 C), runs ``access --corner ss`` and ``access_low --corner ss``,
-   0.92 and 1.71 ns more, inside the limits of 5 and 15 ns and the stretch of
-   10 ns. The extracted sense amplifier carries 12.3 fF on each of outl and
-   outr, 9.7 to 10.2 fF on dil and dir and 15.3 fF on sae, which the schematic
-   holds none of, because the latch's met3 tracks run the height of its nine
-   rows (43.4 um). How the 0.92 ns divides between SAE, the latch and the
-   output stage was not split by a run; a shorter sense amplifier, with its
-   rows side by side in the four columns' 21 um, is the next layout step.
+   At ss the access rows on the schematic gave 2.47 ns at full speed (0 C) and
+   6.18 ns at 1.3 V (0 C), runs ``access --corner ss --schematic`` and
+   ``access_low --corner ss --schematic`` with the hierarchical probe names.
+   With the first drawn core extracted they gave 3.43 ns and 7.89 ns (runs
+   ``access --corner ss`` and ``access_low --corner ss``). A deck that also
+   timed WL, the replica WL and SAE showed WL and SAE within 0.15 ns of the
+   schematic but SAE to dout grown from 0.54 to 1.36 ns. The first sense
+   amplifier stacked nine rows in 43.4 um, and its extracted wiring held
+   15.3 fF on sae, 12.3 fF on each of outl and outr, about 10 fF on dil and
+   dir and 7.5 fF on dout, none of which the schematic holds. Added to the
+   schematic as lumped capacitors, the latch nets (outl, outr, dil, dir, tail)
+   cost 0.37 ns and the output side (q, qb, dout, sae) 0.43 ns.
+
+   The sense amplifier was redrawn in six rows, 18.74 by 30.13 um: the output
+   stage and SR latch at the bottom beside the sae and dout pins, the reset
+   devices between the p latch halves, and the input pair on both sides of the
+   n latch quad at the top, so that each pair drain sits beside the latch
+   source on its net. sae and dout now have one met1 trunk each, and the
+   router doubles only the busiest net of a channel whose order has a cycle.
+   The wiring fell to 6.6 fF on sae, 11.2 fF on each of outl and outr, 5.1 fF
+   on dil and dir and 4.1 fF on dout, and the access at ss to 3.17 ns at full
+   speed (0 C) and 7.37 ns at 1.3 V (0 C), inside the limits of 5 and 15 ns
+   and the stretch of 10 ns. The rest of the gap to the schematic stays in the
+   latch's cross-coupled nets.
+
+Sense amplifier redraw
+   Three tries failed on the way. With the input pair in the middle of the n
+   latch rows, each latch quad's halves sat 5 um apart and outl and outr rose
+   to 14.5 fF, so the pair moved outside the latch. The li1 strap that ties a
+   dummy's gate to its diffusion was narrower than the gate contact's pad and
+   left a 0.13 um notch (li.3, 24 errors in Magic and 8 in KLayout), so it is
+   now as tall as the pad. A single sae track beside outl but not outr coupled
+   0.58 against 0.35 fF into the two latch halves, so the sae track and the
+   rails now sit only beside mirror partners or unmatched nets and reach as far
+   on both sides of the axis (0.66 and 0.62 fF).

@@ -154,7 +154,7 @@ stands in ``signoff/pending``.
        WWL1 to WWL3. The macro's benches simulate the extracted core in each bit
        group and the extracted cell in the other columns.
      - LVS of bhars_core in ``signoff/bhars_core.toml``; access_1v62 and
-       access_1v3 on the extracted core: 3.43 ns and 7.89 ns at ss, 0 C (runs
+       access_1v3 on the extracted core: 3.17 ns and 7.37 ns at ss, 0 C (runs
        ``access --corner ss`` and ``access_low --corner ss``)
    * - V3
      - The row decoder wrote each of its sixteen WL drivers out by hand, and the

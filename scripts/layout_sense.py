@@ -14,29 +14,35 @@ NAME = "bhars_sense"
 PORTS = ("sbl", "sblb", "sae", "dout", "vdd", "vss")
 TOP_PINS = ("sbl", "sblb", "vdd", "vss")
 
-# Ports run on met1 trunks from the cell's edge inwards, the nets common to both halves
-# on each side. The latch's own nets run on met3 over the middle of the rows, which keeps
-# their tracks short; left mirrors right about the axis.
-LEFT_TRUNKS = ("dout", "sae", "vdd", "vss", "sbl")
-RIGHT_TRUNKS = ("dout", "sae", "vdd", "vss", "sblb")
+# Ports run on met1 trunks from the cell's edge inwards, vdd and vss on each side and the
+# others on one side only. A track of sae reaches as far right of the axis as left of it,
+# so both halves see the same coupling to it. The latch's own nets run on met3 over the
+# middle of the rows, which keeps their tracks short; left mirrors right about the axis.
+LEFT_TRUNKS = ("sae", "vdd", "vss", "sbl")
+RIGHT_TRUNKS = ("dout", "vdd", "vss", "sblb")
 MIDDLE_TRUNKS = ("q", "outl", "dil", "tail", "dir", "outr", "qb")
 MET3 = (70, 20)
 VIA2 = (69, 44)
-MIDDLE_PITCH = 0.8
-MIDDLE_WIDTH = 0.4
+MIDDLE_PITCH = 1.0
+MIDDLE_WIDTH = 0.3
 MIRROR = {"dil": "dir", "outl": "outr", "q": "qb", "sbl": "sblb"}
 MIRROR.update({right: left for left, right in MIRROR.items()})
+CENTRED_TRACKS = ("sae",)
+RAILS = ("vdd", "vss")
 TRACK_ORDER = ("vss", "vdd", "sae", "dout", "sbl", "q", "outl", "dil", "tail",
                "dir", "outr", "qb", "sblb", "sset", "sreset")
 
 TRACK_PITCH = 0.5
 TRUNK_PITCH = 0.6
+TRUNK_GAP = {"sae": 0.6, "dout": 0.6}   # clear of the rails beside them
 TRUNK_WIDTH = 0.17
 TRACK_WIDTH = 0.14
 TAP_WIDTH = 0.41
 TAP_GAP = 0.5              # tap to diffusion; the two implants meet halfway
 ISLAND_GAP = 0.27
 CONTACT_DROP = 0.33        # gate contact centre below the diffusion, clears p-diff by 0.235
+GATE_CLEARANCE = 0.5       # gate contact to the nearest track
+SD_CLEARANCE = 0.35        # diffusion edge to the nearest track
 ENDCAP = 0.15
 MARGIN = 0.3
 
@@ -46,6 +52,7 @@ class Island:
     """One diffusion: nets and (gate net, length) pairs in turn, left to right."""
     width: float
     chain: list
+    sd: float = None           # contacted S/D length, the row's unless set
 
 
 @dataclass
@@ -55,8 +62,9 @@ class Row:
     sd: float = 0.30
     tap: bool = True
     centred: int = 0           # islands, from the left, that sit symmetric about the axis (0: all)
-    up: dict = field(default_factory=dict)      # S/D drops: x -> net
-    down: dict = field(default_factory=dict)    # gate drops: x -> net
+    flip: bool = False         # gate contacts above the diffusion, S/D drops down
+    up: dict = field(default_factory=dict)      # drops to the channel above: x -> net
+    down: dict = field(default_factory=dict)    # drops to the channel below: x -> net
 
 
 def g(net, length):
@@ -66,12 +74,15 @@ def g(net, length):
 # Rows from the bottom. Each matched pair is a common-centroid quad over two rows, and each
 # row is the mirror image of itself with left and right nets swapped. A dummy has gate,
 # source and drain on one net: the rail where the row ends on one, else the end node.
+# The output rows sit at the bottom beside the sae and dout pins, the reset row just
+# above them, and the n rows at the top under sbl and sblb. In the n rows the input
+# pair flanks the latch, so each pair drain abuts the latch source on its own net.
 def floorplan():
     p_sr = Island(0.84, ["vdd", g("outl", 0.15), "q", g("qb", 0.15), "vdd",
                          g("q", 0.15), "qb", g("outr", 0.15), "vdd"])
     p_out = Island(2.0, ["vdd", g("qb", 0.15), "dout"])
-    p_reset = [Island(0.42, ["outl", g("sae", 0.15), "vdd", g("sae", 0.15), "dil"]),
-               Island(0.42, ["dir", g("sae", 0.15), "vdd", g("sae", 0.15), "outr"])]
+    p_reset = [Island(0.42, ["dil", g("sae", 0.15), "vdd", g("sae", 0.15), "outl"], sd=0.36),
+               Island(0.42, ["outr", g("sae", 0.15), "vdd", g("sae", 0.15), "dir"], sd=0.36)]
     p_latch_low = [Island(0.5, ["vdd", g("vdd", 0.3), "vdd", g("outl", 0.3), "outr"]),
                    Island(0.5, ["outl", g("outr", 0.3), "vdd", g("vdd", 0.3), "vdd"])]
     p_latch_high = [Island(0.5, ["vdd", g("vdd", 0.3), "vdd", g("outr", 0.3), "outl"]),
@@ -83,21 +94,29 @@ def floorplan():
                    Island(0.75, ["outl", g("outr", 0.3), "dil", g("dil", 0.3), "dil"])]
     n_latch_high = [Island(0.75, ["dil", g("dil", 0.3), "dil", g("outr", 0.3), "outl"]),
                     Island(0.75, ["outr", g("outl", 0.3), "dir", g("dir", 0.3), "dir"])]
-    n_pair_low = [Island(0.5, ["dir", g("dir", 0.5), "dir", g("sblb", 0.5), "tail",
-                               g("sbl", 0.5), "dil", g("dil", 0.5), "dil"])]
+    # The lower pair row's dummies sit on tail. On dil and dir instead they cost tail less
+    # junction but left dil and dir 0.85 fF apart in wiring.
+    n_pair_low = [Island(0.5, ["tail", g("tail", 0.5), "tail", g("sblb", 0.5), "dir"]),
+                  Island(0.5, ["dil", g("sbl", 0.5), "tail", g("tail", 0.5), "tail"])]
     n_pair_high = [Island(0.5, ["vss", g("vss", 0.5), "vss", g("sae", 0.3), "tail", g("sbl", 0.5), "dil"]),
                    Island(0.5, ["dir", g("sblb", 0.5), "tail", g("sae", 0.3), "vss", g("vss", 0.5), "vss"])]
+
+    # the upper latch row keeps its islands over the lower one's across the reset islands
+    p_gap = snap(span(p_reset) + ISLAND_GAP)
     return [
-        Row("n", [n_sr, n_out], sd=0.36, centred=1),
+        Row("n", [n_sr, n_out], sd=0.36, centred=1, flip=True),
         Row("p", [p_sr, p_out], sd=0.36, centred=1),
-        Row("p", p_latch_low),
-        Row("p", p_latch_high, tap=False),
-        Row("p", p_reset, sd=0.36, tap=False),
-        Row("n", n_latch_low),
-        Row("n", n_latch_high, tap=False),
-        Row("n", n_pair_low, tap=False),
-        Row("n", n_pair_high),
+        Row("p", [p_latch_low[0], *p_reset, p_latch_low[1]]),
+        Row("p", [p_latch_high[0], p_gap, p_latch_high[1]], tap=False),
+        Row("n", [n_pair_high[0], *n_latch_high, n_pair_high[1]]),
+        Row("n", [n_pair_low[0], *n_latch_low, n_pair_low[1]], tap=False, flip=True),
     ]
+
+
+def span(islands):
+    """Return the width of islands placed side by side."""
+    spans = place_columns(Row("n", islands, tap=False), 0.0)
+    return spans[-1][2] - spans[0][1]
 
 
 def rail(kind):
@@ -109,16 +128,20 @@ def place_columns(row, x0):
     spans = []
     x = x0 + TAP_WIDTH + TAP_GAP if row.tap else x0
     for island in row.islands:
+        if not isinstance(island, Island):
+            x += island
+            continue
+        sd = island.sd or row.sd
         start, columns, gates = x, [], []
-        position = x + row.sd / 2
+        position = x + sd / 2
         for item in island.chain:
             if isinstance(item, tuple):
                 net, length = item
-                gates.append((snap(position + row.sd / 2 + length / 2), net, length))
-                position += row.sd + length
+                gates.append((snap(position + sd / 2 + length / 2), net, length))
+                position += sd + length
             else:
                 columns.append((snap(position), item))
-        x = position - row.sd / 2 + row.sd
+        x = position - sd / 2 + sd
         spans.append((island, snap(start), snap(x), columns, gates))
         x += ISLAND_GAP
     return spans
@@ -131,20 +154,21 @@ def column_cuts(y, width):
 def draw_row(cell, row, x0, y, shared):
     """Draw one row with its diffusion's bottom at y; fill row.up and row.down with the drops."""
     spans = place_columns(row, x0)
-    top = max(island.width for island in row.islands)
-    contact_y = snap(y - CONTACT_DROP)
+    top = max(island.width for island in row.islands if isinstance(island, Island))
+    contact_y = snap(y + top + CONTACT_DROP) if row.flip else snap(y - CONTACT_DROP)
     implant, tap_implant = ("nsdm", "psdm") if row.kind == "n" else ("psdm", "nsdm")
+    columns_out, gates_out = (row.down, row.up) if row.flip else (row.up, row.down)
 
     # taps at both ends, so the row stays symmetric
     if row.tap:
-        height = row.islands[0].width
+        height = spans[0][0].width
         last = spans[-1][2]
         for left, implant_x0, implant_x1 in ((x0, x0 - 0.125, x0 + TAP_WIDTH + TAP_GAP / 2),
                                              (last + TAP_GAP, last + TAP_GAP / 2, last + TAP_GAP + TAP_WIDTH + 0.125)):
             rect(cell, "tap", left, y, left + TAP_WIDTH, y + height)
             centre = snap(left + TAP_WIDTH / 2)
             draw_column(cell, centre, cut_centres(y, y + height, 0.12))
-            row.up[centre] = rail(row.kind)
+            columns_out[centre] = rail(row.kind)
             rect(cell, tap_implant, implant_x0, y - 0.125, implant_x1, y + height + 0.125)
 
     # islands, gates and contacts
@@ -154,20 +178,37 @@ def draw_row(cell, row, x0, y, shared):
         for x, net in columns:
             if shared[net] > 1:
                 draw_column(cell, x, rows)
-                row.up[x] = net
+                columns_out[x] = net
+        nets = dict(columns)
+        ends = (columns[0][0], columns[-1][0])
         for x, net, length in gates:
-            rect(cell, "poly", x - length / 2, contact_y, x + length / 2, y + island.width + ENDCAP)
+            if row.flip:
+                rect(cell, "poly", x - length / 2, y - ENDCAP, x + length / 2, contact_y)
+            else:
+                rect(cell, "poly", x - length / 2, contact_y, x + length / 2, y + island.width + ENDCAP)
+            pitch = (island.sd or row.sd) / 2 + length / 2
+            sides = [snap(x - pitch), snap(x + pitch)]
+            if all(nets.get(side) == net for side in sides):
+                # tie a dummy's gate to its outer column in li1, so it needs no track
+                outer = sides[1] if sides[1] in ends and sides[0] not in ends else sides[0]
+                poly_contact(cell, x, contact_y, npc=False)
+                edge = rows[-1] + 0.165 if row.flip else rows[0] - 0.165
+                rect(cell, "li1", min(x, outer) - 0.085, contact_y - 0.165, max(x, outer) + 0.085, contact_y + 0.165)
+                rect(cell, "li1", outer - 0.085, min(contact_y, edge), outer + 0.085, max(contact_y, edge))
+                continue
             poly_contact(cell, x, contact_y, top="met1", npc=False)
-            row.down[x] = net
+            gates_out[x] = net
 
     # npc over every gate contact of the row
-    gate_xs = sorted(row.down)
+    gate_xs = sorted(x for _, _, _, _, gates in spans for x, _, _ in gates)
     rect(cell, "npc", gate_xs[0] - 0.185, contact_y - 0.185, gate_xs[-1] + 0.185, contact_y + 0.185)
 
     # implant over the islands
     left = spans[0][1] - (TAP_GAP / 2 if row.tap else 0.125)
     rect(cell, implant, left, y - 0.125, spans[-1][2] + 0.125, y + top + 0.125)
     row.bottom, row.top = y, snap(y + top)
+    row.up_from = contact_y if row.flip else snap(y + 0.1)
+    row.down_to = snap(y + top - 0.1) if row.flip else contact_y
     return {"bottom": y, "top": y + top, "contact": contact_y}
 
 
@@ -200,41 +241,78 @@ def stack(up, down):
     """Order one channel's tracks bottom up, one per net where the drops allow.
 
     A drop from the row below must end under any drop of another net from the row
-    above that it would touch, so those pairs set the order. Where they cannot all
-    hold, the two rows get tracks of their own, as two channels would.
+    above that it would touch, so those pairs set the order. Where the order has a
+    cycle, the net in it with the most such pairs gets one track for each row.
     """
     order = {net: TRACK_ORDER.index(net) for net in {*up.values(), *down.values()}}
-    after = {net: set() for net in order}
-    for x_up, net_up in up.items():
-        for x_down, net_down in down.items():
-            if net_up != net_down and abs(x_up - x_down) < 0.41:
-                after[net_up].add(net_down)
-    levels, waiting = [], {net: 0 for net in order}
-    for targets in after.values():
-        for net in targets:
-            waiting[net] += 1
-    ready = [net for net, count in waiting.items() if not count]
-    while ready:
-        partner = MIRROR.get(levels[-1][0]) if levels else None
-        net = partner if partner in ready else min(ready, key=order.get)
-        ready.remove(net)
-        sides = ({"up"} if net in up.values() else set()) | ({"down"} if net in down.values() else set())
-        levels.append((net, sides))
-        for target in after[net]:
-            waiting[target] -= 1
-            if not waiting[target]:
-                ready.append(target)
-    if len(levels) < len(order):
-        levels = [(net, {"up"}) for net in sorted(set(up.values()), key=order.get)]
-        levels += [(net, {"down"}) for net in sorted(set(down.values()), key=order.get)]
-    return levels
+    split = set()
+
+    def track(net, side):
+        return (net, side) if net in split else (net, "both")
+
+    while True:
+        nodes = {track(net, "up") for net in up.values()} | {track(net, "down") for net in down.values()}
+        after = {node: set() for node in nodes}
+        for x_up, net_up in up.items():
+            for x_down, net_down in down.items():
+                if net_up != net_down and abs(x_up - x_down) < 0.41:
+                    after[track(net_up, "up")].add(track(net_down, "down"))
+        waiting = {node: 0 for node in nodes}
+        for targets in after.values():
+            for node in targets:
+                waiting[node] += 1
+        levels = []
+        ready = [node for node, count in waiting.items() if not count]
+        while ready:
+            partner = MIRROR.get(levels[-1][0]) if levels else None
+            matches = [node for node in ready if node[0] == partner]
+            node = matches[0] if matches else min(ready, key=lambda item: (order[item[0]], item[1]))
+            ready.remove(node)
+            levels.append(node)
+            for target in after[node]:
+                waiting[target] -= 1
+                if not waiting[target]:
+                    ready.append(target)
+        if len(levels) == len(nodes):
+            break
+
+        # split the busiest net left in a cycle
+        stuck = [node for node in nodes if waiting[node] and node[1] == "both"]
+        if not stuck:
+            raise ValueError("channel order has a cycle")
+        weight = Counter()
+        for node, targets in after.items():
+            for target in targets:
+                if waiting[target] and waiting.get(node, 0):
+                    weight[node[0]] += 1
+                    weight[target[0]] += 1
+        split.add(max(stuck, key=lambda node: (weight[node[0]], -order[node[0]]))[0])
+
+    # move each centred net and rail to a level where its neighbours mirror each other or are unmatched
+    for node in [node for node in levels if node[0] in (*CENTRED_TRACKS, *RAILS)]:
+        rest = [item for item in levels if item != node]
+        options = []
+        for position in range(len(rest) + 1):
+            trial = rest[:position] + [node] + rest[position:]
+            index = {item: i for i, item in enumerate(trial)}
+            if any(index[source] > index[target] for source, targets in after.items() for target in targets):
+                continue
+            below = trial[position - 1][0] if position else None
+            above = trial[position + 1][0] if position + 1 < len(trial) else None
+            lopsided = (below in MIRROR or above in MIRROR) and MIRROR.get(below) != above
+            options.append((lopsided, abs(position - levels.index(node)), trial))
+        levels = min(options, key=lambda option: option[:2])[2]
+
+    sides = {"both": {"up", "down"}, "up": {"up"}, "down": {"down"}}
+    return [(net, {side for side in sides[kind] if (side == "up" and net in up.values())
+                   or (side == "down" and net in down.values())}) for net, kind in levels]
 
 
 def draw_sense(lib):
     """Draw bhars_sense into lib; return the cell and its pins.
 
-    sbl, sblb, vdd and vss are met1 Boxes at the top edge; sae and dout are
-    ("met1", x, y) at the bottom edge. vdd, vss, sae and dout have a second trunk
+    sbl, sblb, vdd and vss are met1 Boxes at the top edge; sae (left) and dout
+    (right) are ("met1", x, y) at the bottom edge. vdd and vss have a second trunk
     at the mirror position on the right.
     """
     cell = lib.new_cell(NAME)
@@ -244,7 +322,7 @@ def draw_sense(lib):
     shared = Counter()
     for row in rows:
         for island in row.islands:
-            for item in island.chain:
+            for item in getattr(island, "chain", ()):
                 shared[item[0] if isinstance(item, tuple) else item] += 1
     for net in PORTS:
         shared[net] += 2
@@ -263,12 +341,17 @@ def draw_sense(lib):
     if missing:
         raise ValueError(f"no trunk for {', '.join(sorted(missing))}")
     half = max(max(-row_left(row, 0.0), row_left(row, 0.0) + row_width(row)) for row in rows)
-    inner_left = MARGIN + TRUNK_PITCH * len(left)
+    trunk_x, position = {}, MARGIN
+    for net in left:
+        trunk_x[net] = [snap(position + TRUNK_WIDTH / 2)]
+        position += TRUNK_PITCH + TRUNK_GAP.get(net, 0.0)
+    inner_left = position
     axis = snap(inner_left + MARGIN + half)
-    trunk_x = {net: [snap(MARGIN + TRUNK_PITCH * i + TRUNK_WIDTH / 2)] for i, net in enumerate(left)}
-    inner_right = snap(2 * axis - inner_left + TRUNK_PITCH - TRUNK_WIDTH / 2)
-    for i, net in enumerate(reversed(right)):
-        trunk_x.setdefault(net, []).append(snap(inner_right + TRUNK_PITCH * i))
+    position = snap(2 * axis - inner_left + TRUNK_PITCH - TRUNK_WIDTH / 2)
+    for net in reversed(right):
+        position += TRUNK_GAP.get(net, 0.0)
+        trunk_x.setdefault(net, []).append(snap(position))
+        position += TRUNK_PITCH
     width = snap(max(max(xs) for xs in trunk_x.values()) + TRUNK_WIDTH / 2 + MARGIN)
     for i, net in enumerate(middle):
         trunk_x[net] = [snap(axis + MIDDLE_PITCH * (i - (len(middle) - 1) / 2))]
@@ -283,18 +366,19 @@ def draw_sense(lib):
             below = rows[index - 1]
             for x, net in below.up.items():
                 level = level_y[(net, "up")]
-                rect(cell, "met1", x - 0.115, below.bottom + 0.1, x + 0.115, level)
+                rect(cell, "met1", x - 0.115, min(below.up_from, level), x + 0.115, max(below.up_from, level))
                 drops.append((x, net, level))
         if index < len(rows):
             row = rows[index]
-            contact_y = y + TRACK_PITCH * max(len(levels) - 1, 0) + 0.6
+            last_level = y + TRACK_PITCH * max(len(levels) - 1, 0)
+            bottom = last_level + SD_CLEARANCE if row.flip else last_level + GATE_CLEARANCE + CONTACT_DROP
             row.up, row.down = {}, {}
-            shape = draw_row(cell, row, row_left(row, axis), snap(contact_y + CONTACT_DROP), shared)
+            shape = draw_row(cell, row, row_left(row, axis), snap(bottom), shared)
             for x, net in row.down.items():
                 level = level_y[(net, "down")]
-                rect(cell, "met1", x - 0.115, level, x + 0.115, shape["contact"])
+                rect(cell, "met1", x - 0.115, level, x + 0.115, row.down_to)
                 drops.append((x, net, level))
-            y = shape["top"] + 0.45
+            y = shape["contact"] + GATE_CLEARANCE if row.flip else shape["top"] + SD_CLEARANCE
         else:
             y += TRACK_PITCH * len(levels)
 
@@ -312,9 +396,12 @@ def draw_sense(lib):
             tracks.append(((index, side), net, level, [x for x, _, _ in xs]))
     height = snap(y - TRACK_PITCH + 0.45)
 
-    # met2 tracks out to their trunks; a matched net's track also covers the mirror image of its partner's
-    spans, reach = {}, {}
+    # met2 tracks out to their trunks; a matched net's track also covers the mirror image of its
+    # partner's, and a centred net's track the mirror image of its own
+    spans, reach, drops_reach = {}, {}, {}
     for channel, net, level, xs in tracks:
+        edge = drops_reach.get(channel[0], (min(xs), max(xs)))
+        drops_reach[channel[0]] = (min(edge[0], *xs), max(edge[1], *xs))
         for x in trunk_x.get(net, []):
             (via2 if net in middle else via1)(cell, x, level)
             for near in xs:
@@ -326,8 +413,13 @@ def draw_sense(lib):
         reach[(channel, net)] = (min(xs), max(xs))
     for channel, net, level, xs in tracks:
         low, high = reach[(channel, net)]
-        if (channel, MIRROR.get(net)) in reach:
-            other_low, other_high = reach[(channel, MIRROR[net])]
+        partner = MIRROR.get(net, net if net in CENTRED_TRACKS else None)
+        if (channel, partner) in reach:
+            other_low, other_high = reach[(channel, partner)]
+            if partner not in MIRROR:
+                # a centred net's track reaches past every drop of its channel on both sides
+                edge_low, edge_high = drops_reach[channel[0]]
+                other_low, other_high = max(other_low, edge_low - 0.3), min(other_high, edge_high + 0.3)
             low, high = min(low, snap(2 * axis - other_high)), max(high, snap(2 * axis - other_low))
         rect(cell, "met2", low, level - TRACK_WIDTH / 2, high, level + TRACK_WIDTH / 2)
 

@@ -34,6 +34,22 @@ Bit b of word c lies in physical column 4b+c. Precharge (pre_n low) starts only
 when clk is low and both replica lines are low at their far ends, and the input
 latches open only then.
 
+## Drawn core
+
+`scripts/layout.py` draws the 12T cell and the core column of each bit group
+with gdstk: sixteen cells, mirrored in pairs so that neighbours share contacts
+and wells, then precharge, write driver and mux leg at the column's pitch, and
+the sense amplifier with its input pair and latch pairs in common-centroid
+quads and dummies at the ends. The core is 18.74 by 102.70 um, inside the
+bit group's pitch of four columns (20.96 um). The GDS goes to `build/gds/`. The cell is
+5.24 by 3.87 um at its pitch (20.28 um2); `signoff run
+signoff/bhars_core.toml` checks the cell and core with KLayout's and Magic's
+rules and netgen, and gives the cell's bounding box as 23.37 um2. Every bench
+of the macro simulates the core extracted by Magic (capacitance only) in each
+bit group and the extracted cell in the other columns.
+
+![Drawn core: sixteen cells, periphery and sense amplifier](doc/bhars_core.png)
+
 ## Results
 
 All figures are transistor-level simulations of the schematic netlists, with
@@ -109,13 +125,18 @@ cells, and judge no read before the first write of its address.
 
 ## Requirements
 
-The build needs ngspice 45, yosys with `read_slang`, Python 3 with NumPy and
-pytest, the SKY130 kit under `$PDK_ROOT` (sky130A), and `signoff`, the
-project's sign-off command. Only a `signoff run` whose last line reads
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failed item
-stands in `signoff/pending`, with its reason.
+The build needs ngspice 45, yosys with `read_slang`, Python 3 with the
+packages of `requirements.txt` (NumPy, pytest and gdstk, which `make
+requirements` installs), KLayout's Python module under `$PYTHON_EXE` for the
+picture, the SKY130 kit under `$PDK_ROOT` (sky130A), and `signoff`, the
+project's sign-off command, which runs Magic, netgen and KLayout for the drawn
+core. Only a `signoff run` whose last line reads `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that every failed item stands in `signoff/pending`, with
+its reason.
 
 ## Documents
 
 - `doc/design_review.rst`: review findings and the test or run that covers each.
 - `doc/design_notes.rst`: design failures met, with cause and fix.
+- `doc/crossings.rst`: each block's shortest bench at the crossings of the
+  specification's ranges.
