@@ -300,3 +300,7 @@ Sense amplifier redraw
    0.58 against 0.35 fF into the two latch halves, so the sae track and the
    rails now sit only beside mirror partners or unmatched nets and reach as far
    on both sides of the axis (0.66 and 0.62 fF).
+
+   The crossings' access and access_low runs were repeated on the redrawn core
+   (``python3 scripts/crossings.py --only access access_low``), the only
+   crossing benches that instance it.
