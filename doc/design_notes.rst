@@ -304,3 +304,26 @@ Sense amplifier redraw
    The crossings' access and access_low runs were repeated on the redrawn core
    (``python3 scripts/crossings.py --only access access_low``), the only
    crossing benches that instance it.
+
+Weakest split short at ss, 1.3 V, on the extracted core
+   In the whole ``.ci/run`` on a clean clone, ``pattern_low`` at ss read every
+   word correctly but gave a weakest-cell split of 190.8 mV at SAE, under the
+   200 mV floor, so all 392 reads counted as weak and function_low failed. The
+   raw split was 444 mV, scaled by one less three times the drawn cell's
+   spread of 0.19 (0.43). On the schematic the same figure was 267.8 mV with a
+   spread of 0.16 (0.52) and a raw split of 515 mV. Both changes pull the same
+   way: the drawn cell's spread is wider at 1.3 V, and the extracted core puts
+   more capacitance on the bitlines and the sense pair. The other corners pass
+   at 1.3 V (sf 224.5 mV, fs 253.0 mV, tt 261.5 mV, ff 348.2 mV), and every
+   corner at full speed (ss 267.5 mV).
+
+   Attempt 1 made the three MOS loads of the delay chain 25% larger (2.5/1.5 um
+   in place of 2/1.5 um). In the read bench at ss this lengthened the
+   low-voltage window from 2.57 to 2.96 ns (access 3.55 to 3.94 ns) but raised
+   the split only from 510 to 521 mV (weakest 219.4 to 223.9 mV), and at sf
+   from 605 to 618 mV. The split is capped by the PMOS mux leg, which passes
+   the falling bitline to the sense pair only down to about 0.5 V under vdd at
+   ss and 1.3 V (sblb 0.80 V at SAE), so a longer window buys little. The
+   change was undone. The row stays open in ``signoff/pending``. The next
+   attempts are a mux leg that passes a low level (a low-threshold PMOS or an
+   NMOS beside it) and less capacitance on the sense pair.
