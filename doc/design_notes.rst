@@ -327,3 +327,18 @@ Weakest split short at ss, 1.3 V, on the extracted core
    change was undone. The row stays open in ``signoff/pending``. The next
    attempts are a mux leg that passes a low level (a low-threshold PMOS or an
    NMOS beside it) and less capacitance on the sense pair.
+
+CI over its time with the extracted core
+   The whole ``.ci/run`` on a clean clone of revision c691d39 took 4,768 s
+   (79.5 minutes) on eight cores, over the 75 minutes set for it, and its
+   simulator runs used 401 CPU-minutes, 161 over the 240 that two cores hold
+   in 120 minutes. ``signoff run signoff/bhars.toml`` took 4,694 s (spec 4,484
+   s, faults 210 s) and 397 CPU-minutes, ``signoff/bhars_core.toml`` 60 s and
+   4. The ten pattern runs, six side by side, took 33 to 38 minutes each
+   (``pattern_low`` at ss the longest), two waves of about 38 minutes, and
+   hold nearly all of the excess. Each run was 29 to 36 minutes on the
+   schematic before device bypass; bypass took about a fifth off on a
+   slice, and the extracted netlists, whose cells each carry 42 coupling
+   capacitors of a few attofarads to a few hundred, gave it back. Bringing
+   the run under 75 minutes needs each pattern run under about 35 minutes
+   beside five others; not tried yet.

@@ -52,38 +52,40 @@ bit group and the extracted cell in the other columns.
 
 ## Results
 
-All figures are transistor-level simulations of the schematic netlists, with
-junction areas and estimated wire loads, and none is from a drawn layout yet.
-Each figure names the `signoff sim` run that made it, on this revision. The
-worst value over the run's corners, temperatures and samples is given. Rows not
-met or not built yet stand in `signoff/pending`.
+Every figure below comes from one run: `signoff run signoff/bhars.toml` in a
+whole `.ci/run` on a clean clone of revision c691d39 (2026-12-25), whose
+table matched, row for row, that of the run before it on the same circuit. "Extracted" means that the run simulated the drawn core
+extracted by Magic (capacitance only) in each bit group and the extracted cell
+in every other column, with the decoders, delay chain and controller as
+schematics; "extracted cell" means a bench of one cell or column with the
+drawn cell extracted. The worst value over the run's corners, temperatures and
+samples is given. Rows not met or not built yet stand in `signoff/pending`.
 
-| Row | Limit | Result | Run |
-|---|---|---|---|
-| function_tt: pattern errors, full speed | 0 | 0 | `pattern --corner tt` |
-| function: pattern errors, full speed | 0 | 0 at tt, ss, ff, sf, fs | `pattern --corner C`, one run for each corner C |
-| half_select_flips | 0 | 0 at every corner | same five runs |
-| half_select_rise | 25 % | 0.61 % (ff) | same five runs |
-| weakest-cell split at SAE (own check) | 200 mV | 392.9 mV (ss) | same five runs |
-| function_low: pattern errors, low-voltage mode | 0 | 0 at tt, ss, ff, sf, fs | `pattern_low --corner C`, one run for each corner C |
-| half_select_flips_low, half_select_rise_low | 0, 25 % | 0, 0.46 % (ff) | same five runs |
-| weakest-cell split at SAE, low-voltage mode (own check) | 200 mV | 267.8 mV (ss) | same five runs |
-| access_1v62, ss, 0 and 85 C | 5 ns | 2.54 ns (85 C) | `access --corner ss` |
-| access_1v3, ss, 1.3 V, 0 and 85 C | 15 ns (stretch 10) | 6.05 ns (0 C) | `access_low --corner ss` |
-| rsnm, 1.3 V, mean - 3 sigma of 30 | 120 mV | 293.8 mV (sf, 0 C) | `rsnm --corner tt,ss,ff,sf,fs --at vdd=1.3 --at temp=0,85 --samples 30` |
-| write_margin, ss, 1.3 V, 0 C, mean - 3 sigma of 30 | 150 mV | 308.5 mV | `wm --corner ss --samples 30` |
-| standby_leakage, ff, 85 C, 1.98 V | 2 uA | 0.019 uA | `leakage --corner ff` |
-| power, tt, 50 MHz | 500 uW | 189 uW | `power --corner tt` |
+| Row | Limit | Result | Netlist | Bench and corners |
+|---|---|---|---|---|
+| function_tt: pattern errors, full speed | 0 | 0 | extracted | pattern, tt |
+| function: pattern errors, full speed | 0 | 0 at tt, ss, ff, sf, fs | extracted | pattern, each corner |
+| half_select_flips, half_select_rise | 0, 25 % | 0, 0.51 % (ff) | extracted | pattern, each corner |
+| weakest-cell split at SAE (own check) | 200 mV | 267.5 mV (ss) | extracted | pattern, each corner |
+| function_low: pattern errors, low-voltage mode | 0 | **392 at ss (missed)**, 0 at tt, ff, sf, fs | extracted | pattern_low, each corner |
+| half_select_flips_low, half_select_rise_low | 0, 25 % | 0, 0.42 % (ff) | extracted | pattern_low, each corner |
+| weakest-cell split at SAE, low-voltage mode (own check) | 200 mV | **190.8 mV (ss, missed)**, 224.5 mV (sf) next | extracted | pattern_low, each corner |
+| access_1v62, ss, 0 and 85 C | 5 ns | 3.17 ns (0 C) | extracted | access, ss |
+| access_1v3, ss, 1.3 V, 0 and 85 C | 15 ns (stretch 10) | 7.37 ns (0 C) | extracted | access_low, ss |
+| rsnm, 1.3 V, mean - 3 sigma of 30 | 120 mV | 293.9 mV (sf, 0 C) | extracted cell | rsnm, every corner, 0 and 85 C |
+| write_margin, ss, 1.3 V, 0 C, mean - 3 sigma of 30 | 150 mV | 306.4 mV | extracted cell | wm, ss |
+| standby_leakage, ff, 85 C, 1.98 V | 2 uA | 0.019 uA | extracted cell | leakage, ff |
+| power, tt, 50 MHz | 500 uW | 248 uW | extracted | power, tt |
+| cell_area (reported) | none | 23.37 um2 (bounding box) | drawn cell | LVS of bhars_cell |
+| walk_tt: seven-address walk errors | 0 | 0 | extracted | walk, tt |
 
-Every run is `signoff sim signoff/bhars.toml BENCH ...` as shown. The rsnm,
-wm and leakage runs simulate only the cell and column files, which have not
-changed since those runs; every other run is of this revision. The access
-rows name an extracted core, which is not drawn yet, so they are met on the
-schematic only. The access figure moves with the simulator's time step. Before
-the delay chain's loads were added, the access deck at tt, run by hand with
-only the step changed, gave 1.23 ns with the benches' step, 1.29 ns with a
-0.03 ns step and 1.36 ns with a 0.1 ns step, so about 0.1 ns of it is
-numerical.
+The weakest split at ss and 1.3 V is short on the extracted core, and the
+design notes give its cause and the attempt made. On the schematic, before the
+core was drawn, the access rows gave 2.51 ns and 6.18 ns at ss. Drawing the
+core added its wiring to the sense amplifier (design notes, access slower on
+the extracted core). The access figure also moves with the simulator's time
+step by about 0.1 ns. `doc/crossings.rst` gives each block's shortest bench at
+the crossings of the specification's ranges.
 
 ## Use
 
