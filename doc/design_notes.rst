@@ -338,7 +338,8 @@ CI over its time with the extracted core
    (``pattern_low`` at ss the longest), two waves of about 38 minutes, and
    hold nearly all of the excess. Each run was 29 to 36 minutes on the
    schematic before device bypass; bypass took about a fifth off on a
-   slice, and the extracted netlists, whose cells each carry 42 coupling
-   capacitors of a few attofarads to a few hundred, gave it back. Bringing
+   slice. The extracted netlists, whose cells each carry 42 capacitors of a
+   few attofarads to a few hundred, are the likely reason it came back, but no
+   run has split the two. Bringing
    the run under 75 minutes needs each pattern run under about 35 minutes
    beside five others; not tried yet.
