@@ -139,14 +139,14 @@ xlwwl3 0 wwl3_far 0 0 sky130_fd_pr__nfet_01v8 w=89.92 l=0.15 ad=26.0768 as=26.07
 xlpre vdd pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=51.2 l=0.15 ad=14.848 as=14.848 pd=102.98 ps=102.98
 cpre pre_n 0 20f
 
-* mux selects, 8 mux gates and 13 fF each
-xlcol0 vdd col_n0 vdd vdd sky130_fd_pr__pfet_01v8 w=10.24 l=0.15 ad=2.9696 as=2.9696 pd=21.06 ps=21.06
+* mux select loads, 8 low-Vt mux gates of 0.84/0.35 um and 13 fF of wire
+xlcol0 vdd col_n0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.72 l=0.35 ad=2.016 as=2.016 pd=18.24 ps=18.24
 ccol0 col_n0 0 13f
-xlcol1 vdd col_n1 vdd vdd sky130_fd_pr__pfet_01v8 w=10.24 l=0.15 ad=2.9696 as=2.9696 pd=21.06 ps=21.06
+xlcol1 vdd col_n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.72 l=0.35 ad=2.016 as=2.016 pd=18.24 ps=18.24
 ccol1 col_n1 0 13f
-xlcol2 vdd col_n2 vdd vdd sky130_fd_pr__pfet_01v8 w=10.24 l=0.15 ad=2.9696 as=2.9696 pd=21.06 ps=21.06
+xlcol2 vdd col_n2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.72 l=0.35 ad=2.016 as=2.016 pd=18.24 ps=18.24
 ccol2 col_n2 0 13f
-xlcol3 vdd col_n3 vdd vdd sky130_fd_pr__pfet_01v8 w=10.24 l=0.15 ad=2.9696 as=2.9696 pd=21.06 ps=21.06
+xlcol3 vdd col_n3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.72 l=0.35 ad=2.016 as=2.016 pd=18.24 ps=18.24
 ccol3 col_n3 0 13f
 
 * write data, 4 write-driver gates and 7 fF each

@@ -324,9 +324,22 @@ Weakest split short at ss, 1.3 V, on the extracted core
    from 605 to 618 mV. The split is capped by the PMOS mux leg, which passes
    the falling bitline to the sense pair only down to about 0.5 V under vdd at
    ss and 1.3 V (sblb 0.80 V at SAE), so a longer window buys little. The
-   change was undone. The row stays open in ``signoff/pending``. The next
-   attempts are a mux leg that passes a low level (a low-threshold PMOS or an
-   NMOS beside it) and less capacitance on the sense pair.
+   change was undone.
+
+   Attempt 2 made the mux leg a low-threshold PMOS pair
+   (sky130_fd_pr__pfet_01v8_lvt, W 0.84, L 0.35, the shortest the device
+   allows), drawn under LVTN that covers each gate by 0.18 um; the legs grew
+   0.2 um outward and the core's size is unchanged. In the read bench at ss
+   (runs ``read_base`` and ``read_lvt``, ``signoff sim ... read --corner ss``)
+   sblb at SAE fell to 0.58 V in place of 0.81 V at 1.3 V, the split rose
+   from 510 to 745 mV (weakest 219.4 to 320.3 mV), and at 1.62 V from 713 to
+   905 mV; window and access moved by 5 ps at most. The read bench at tt, ff,
+   sf and fs read without error. ``pattern_low`` at ss on the extracted core
+   (run ``plow_ss_lvt``, ``signoff sim ... pattern_low --corner ss``) then read
+   every word with a weakest split of 286.5 mV and no weak read, so
+   function_low left ``signoff/pending``. DRC, LVS and core_read of
+   ``signoff/bhars_core.toml`` pass with the low-threshold legs. No third
+   attempt was needed.
 
 CI over its time with the extracted core
    The whole ``.ci/run`` on a clean clone of revision c691d39 took 4,768 s

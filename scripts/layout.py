@@ -176,7 +176,7 @@ def draw_precharge_mux(cell, outputs):
     rect(cell, "met1", 0, -3.46, WIDTH, -3.23)
     via1(cell, VDD_X, -3.345)
     rect(cell, "nwell", 0.3, -6.79, WIDTH - 0.3, -3.0)
-    rect(cell, "psdm", 1.425, -6.715, WIDTH - 1.425, -3.675)
+    rect(cell, "psdm", 1.225, -6.715, WIDTH - 1.225, -3.675)
 
     # pull-ups: bl | pre_n | vdd | pre_n | blb
     rect(cell, "diff", 2.02, -4.64, 3.22, -3.8)
@@ -194,19 +194,21 @@ def draw_precharge_mux(cell, outputs):
     poly_contact(cell, 1.5, -4.805, top="met1", horizontal=True)
     rect(cell, "met1", 0, -4.92, WIDTH, -4.69)
 
-    # mux legs: bl | col_n | left output, right output | col_n | blb
-    rect(cell, "diff", 1.55, -6.59, 2.3, -5.75)
-    rect(cell, "diff", 2.94, -6.59, 3.69, -5.75)
-    for x in (1.85, 3.24):
-        rect(cell, "poly", x, -6.975, x + 0.15, -5.62)
-    rect(cell, "poly", 1.85, -6.975, 3.39, -6.825)
+    # mux legs: bl | col_n | left output, right output | col_n | blb;
+    # low-Vt pfets of L 0.35 under LVTN, which covers the gates by 0.18
+    rect(cell, "diff", 1.35, -6.59, 2.3, -5.75)
+    rect(cell, "diff", 2.94, -6.59, 3.89, -5.75)
+    for x0, x1 in ((1.65, 2.0), (3.24, 3.59)):
+        rect(cell, "poly", x0, -6.975, x1, -5.62)
+    rect(cell, "poly", 1.65, -6.975, 3.59, -6.825)
+    rect(cell, "lvtn", 1.47, -6.77, 3.77, -5.57)
     poly_contact(cell, CENTRE, -6.9, top="met1", horizontal=True)
     rect(cell, "met1", 0, -7.015, WIDTH, -6.785)
 
     # bitline contacts and their straps to BL and BLB
     for x, y0, y1, line in ((2.17, -4.64, -3.8, BL_X), (3.07, -4.64, -3.8, BLB_X),
                             (2.395, -5.46, -5.04, BL_X), (2.845, -5.46, -5.04, BLB_X),
-                            (1.7, -6.59, -5.75, BL_X), (3.54, -6.59, -5.75, BLB_X)):
+                            (1.5, -6.59, -5.75, BL_X), (3.74, -6.59, -5.75, BLB_X)):
         strap = contact_column(cell, x, y0, y1, metal=True)["met1"]
         rect(cell, "met1", min(x, line) - 0.13, strap.cy - 0.13, max(x, line) + 0.13, strap.cy + 0.13)
         via1(cell, line, strap.cy, horizontal=True)

@@ -9,7 +9,7 @@ xpinv1 col1_n col1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 xninv1 col1_n col1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as ninv0
 
 * mux selects, static during the access
-xpsel0a col_n0 col0_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 8 mux gates of 0.84 um and 13 fF of wire, about 30 fF, settle well inside the precharge phase
+xpsel0a col_n0 col0_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ drives 8 low-Vt mux gates of 0.84/0.35 um and 13 fF of wire, about 40 fF
 xpsel0b col_n0 col1_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as psel0a
 xnsel0a col_n0 col0_n sel0_s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ two in series, equal to the pfet pull-up
 xnsel0b sel0_s col1_n vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as nsel0a
