@@ -355,4 +355,35 @@ CI over its time with the extracted core
    few attofarads to a few hundred, are the likely reason it came back, but no
    run has split the two. Bringing
    the run under 75 minutes needs each pattern run under about 35 minutes
-   beside five others; not tried yet.
+   beside five others.
+
+   What takes the time was then measured with ngspice's ``rusage`` on the
+   first 800 ns (40 cycles) of the full-speed pattern at tt, taken from that
+   CI run's deck with the simulator set-up that signoff writes, one thread
+   each, in ``build/speed``. Netlist set-up is about a minute of each run; the
+   rest is the transient, about 6 Newton iterations a time point, most of it
+   in device and capacitor evaluation.
+
+   - The extracted netlists cost about a fifth: the same slice on the
+     schematic took 201 s of analysis against 252 s extracted, with the same
+     number of iterations and time points, but 25% more load time and four
+     times the truncation-error time, which comes from the capacitors.
+   - Six copies of the slice side by side took 274 to 285 s each and five
+     took 260 to 271 s, so one run fewer beside it saves about 5% and does not
+     pay for the slot it gives up.
+   - Options on the same slice, each beside the others: vntol=1e-4 took 6%
+     off, vntol=1e-3 11% (254 against 284 s, 6% fewer iterations),
+     abstol=1e-10 1%, trtol=10 11%, and method=gear made it 39% slower. Only
+     36 of 19,114 time steps of ``pattern_low`` at ss reach the 5 ns limit,
+     so a longer limit would save nothing.
+   - On the seven-address walk at ss and fs (runs ``walk_base``,
+     ``walk_trtol``, ``walk_vntol`` and ``walk_vntol3``, with the low-threshold
+     mux leg), trtol=10 moved the data order margin by 180 ps and the weakest
+     split by 23 mV, far outside the tolerance, and was left out. vntol=1e-4
+     moved no margin by more than 0.6 ps, and vntol=1e-3 moved the order
+     margins by 1.9 ps at most, the weakest split by 0.5 mV and the low-node
+     rise by 0.002 points, with every count still zero.
+
+   The pattern benches now set ``vntol=1e-3`` beside bypass
+   (``benches/pattern_options.inc``); the other benches keep the tight
+   settings.
