@@ -386,4 +386,19 @@ CI over its time with the extracted core
 
    The pattern benches now set ``vntol=1e-3`` beside bypass
    (``benches/pattern_options.inc``); the other benches keep the tight
-   settings.
+   settings. ``.ci/run`` also runs the drawn core's configuration beside the
+   macro's on the two cores that the macro's six runs leave free.
+
+   The whole ``.ci/run`` on a clean clone of revision afe793b, with the
+   low-threshold mux leg and these settings, then took 3,332 s (55.5 minutes)
+   on eight cores. ``signoff run signoff/bhars.toml`` took 3,320 s (spec
+   3,219 s, faults 101 s) and 289 CPU-minutes, and
+   ``signoff/bhars_core.toml`` 128 s beside it and 3. The ten pattern runs
+   took 1,436 to 1,729 s each (``pattern_low`` at tt the longest), against
+   1,990 to 2,313 s in the run of c691d39. The tolerance study gives about a
+   tenth of that drop to vntol; what gave the rest (the mux leg, or the load
+   on the machine) was not split by a run. The wall time is inside the 75
+   minutes set for it. The 293 CPU-minutes of all simulator runs are still 53
+   over the 240 that two cores hold in 120 minutes, and nearly all of them
+   are the ten pattern runs; no cut inside the tolerance was found for that
+   yet.

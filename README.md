@@ -10,7 +10,7 @@ The 12T cell writes only where WL and WWL are both high. WWL runs down the
 columns, so the other words of the selected row are read but never written, and
 the read port discharges the bitline through a stack that the storage nodes do
 not see. Every block is a hand-written SPICE subcircuit on the kit's
-`nfet_01v8` and `pfet_01v8`, and the controller is SystemVerilog that yosys maps
+`nfet_01v8` and `pfet_01v8`, with the mux leg on `pfet_01v8_lvt`, and the controller is SystemVerilog that yosys maps
 to `sky130_fd_sc_hd` cells, which the testbenches simulate in transistors.
 
 ## Block diagram
@@ -38,7 +38,8 @@ latches open only then.
 
 `scripts/layout.py` draws the 12T cell and the core column of each bit group
 with gdstk: sixteen cells, mirrored in pairs so that neighbours share contacts
-and wells, then precharge, write driver and mux leg at the column's pitch, and
+and wells, then precharge, write driver and mux leg (its low-threshold pfets
+under LVTN) at the column's pitch, and
 the sense amplifier with its input pair and latch pairs in common-centroid
 quads and dummies at the ends. The core is 18.74 by 102.70 um, inside the
 bit group's pitch of four columns (20.96 um). The GDS goes to `build/gds/`. The cell is
@@ -53,8 +54,7 @@ bit group and the extracted cell in the other columns.
 ## Results
 
 Every figure below comes from one run: `signoff run signoff/bhars.toml` in a
-whole `.ci/run` on a clean clone of revision c691d39 (2026-12-25), whose
-table matched, row for row, that of the run before it on the same circuit. "Extracted" means that the run simulated the drawn core
+whole `.ci/run` on a clean clone of revision afe793b (2026-12-25). "Extracted" means that the run simulated the drawn core
 extracted by Magic (capacitance only) in each bit group and the extracted cell
 in every other column, with the decoders, delay chain and controller as
 schematics; "extracted cell" means a bench of one cell or column with the
@@ -66,21 +66,23 @@ samples is given. Rows not met or not built yet stand in `signoff/pending`.
 | function_tt: pattern errors, full speed | 0 | 0 | extracted | pattern, tt |
 | function: pattern errors, full speed | 0 | 0 at tt, ss, ff, sf, fs | extracted | pattern, each corner |
 | half_select_flips, half_select_rise | 0, 25 % | 0, 0.51 % (ff) | extracted | pattern, each corner |
-| weakest-cell split at SAE (own check) | 200 mV | 267.5 mV (ss) | extracted | pattern, each corner |
-| function_low: pattern errors, low-voltage mode | 0 | **392 at ss (missed)**, 0 at tt, ff, sf, fs | extracted | pattern_low, each corner |
+| weakest-cell split at SAE (own check) | 200 mV | 339.5 mV (sf) | extracted | pattern, each corner |
+| function_low: pattern errors, low-voltage mode | 0 | 0 at tt, ss, ff, sf, fs | extracted | pattern_low, each corner |
 | half_select_flips_low, half_select_rise_low | 0, 25 % | 0, 0.42 % (ff) | extracted | pattern_low, each corner |
-| weakest-cell split at SAE, low-voltage mode (own check) | 200 mV | **190.8 mV (ss, missed)**, 224.5 mV (sf) next | extracted | pattern_low, each corner |
-| access_1v62, ss, 0 and 85 C | 5 ns | 3.17 ns (0 C) | extracted | access, ss |
+| weakest-cell split at SAE, low-voltage mode (own check) | 200 mV | 284.6 mV (ss) | extracted | pattern_low, each corner |
+| access_1v62, ss, 0 and 85 C | 5 ns | 3.16 ns (0 C) | extracted | access, ss |
 | access_1v3, ss, 1.3 V, 0 and 85 C | 15 ns (stretch 10) | 7.37 ns (0 C) | extracted | access_low, ss |
 | rsnm, 1.3 V, mean - 3 sigma of 30 | 120 mV | 293.9 mV (sf, 0 C) | extracted cell | rsnm, every corner, 0 and 85 C |
-| write_margin, ss, 1.3 V, 0 C, mean - 3 sigma of 30 | 150 mV | 306.4 mV | extracted cell | wm, ss |
+| write_margin, ss, 1.3 V, 0 C, mean - 3 sigma of 30 | 150 mV | 307.2 mV | extracted cell | wm, ss |
 | standby_leakage, ff, 85 C, 1.98 V | 2 uA | 0.019 uA | extracted cell | leakage, ff |
-| power, tt, 50 MHz | 500 uW | 248 uW | extracted | power, tt |
+| power, tt, 50 MHz | 500 uW | 249 uW | extracted | power, tt |
 | cell_area (reported) | none | 23.37 um2 (bounding box) | drawn cell | LVS of bhars_cell |
 | walk_tt: seven-address walk errors | 0 | 0 | extracted | walk, tt |
 
-The weakest split at ss and 1.3 V is short on the extracted core, and the
-design notes give its cause and the attempt made. On the schematic, before the
+The weakest split at ss and 1.3 V was 190.8 mV on the extracted core with a
+standard PMOS mux leg, which stops passing the falling bitline near 0.8 V
+there; the leg is now a low-threshold PMOS pair (design notes, weakest split
+short at ss, 1.3 V). On the schematic, before the
 core was drawn, the access rows gave 2.51 ns and 6.18 ns at ss. Drawing the
 core added its wiring to the sense amplifier (design notes, access slower on
 the extracted core). The access figure also moves with the simulator's time
