@@ -395,7 +395,7 @@ CI over its time with the extracted core
    3,219 s, faults 101 s) and 289 CPU-minutes, and
    ``signoff/bhars_core.toml`` 128 s beside it and 3. The ten pattern runs
    took 1,436 to 1,729 s each (``pattern_low`` at tt the longest), against
-   1,990 to 2,313 s in the run of c691d39. The tolerance study gives about a
+   2,026 to 2,313 s in the run of c691d39. The tolerance study gives about a
    tenth of that drop to vntol; what gave the rest (the mux leg, or the load
    on the machine) was not split by a run. The wall time is inside the 75
    minutes set for it. The 293 CPU-minutes of all simulator runs are still 53
