@@ -364,16 +364,21 @@ CI over its time with the extracted core
    rest is the transient, about 6 Newton iterations a time point, most of it
    in device and capacitor evaluation.
 
-   - The extracted netlists cost about a fifth: the same slice on the
+   - The extracted netlists cost up to about a fifth: the same slice on the
      schematic took 201 s of analysis against 252 s extracted, with the same
      number of iterations and time points, but 25% more load time and four
-     times the truncation-error time, which comes from the capacitors.
+     times the truncation-error time, which comes from the capacitors. The
+     schematic slice ran with three runs beside it and the extracted one with
+     five, so a few percent of that gap is the load on the machine.
    - Six copies of the slice side by side took 274 to 285 s each and five
      took 260 to 271 s, so one run fewer beside it saves about 5% and does not
      pay for the slot it gives up.
-   - Options on the same slice, each beside the others: vntol=1e-4 took 6%
-     off, vntol=1e-3 11% (254 against 284 s, 6% fewer iterations),
-     abstol=1e-10 1%, trtol=10 11%, and method=gear made it 39% slower. Only
+   - Options on the same slice, each against bypass alone: vntol=1e-4 took
+     6% off and abstol=1e-10 1% (run in one batch of six with the reference),
+     and vntol=1e-3 11% (254 against 284 s, 6% fewer iterations, run side by side
+     with its own reference). trtol=10 took 11% off and method=gear made it
+     39% slower, but those two ran in a later batch of four and were compared
+     with the first batch's reference, so they show only the direction. Only
      36 of 19,114 time steps of ``pattern_low`` at ss reach the 5 ns limit,
      so a longer limit would save nothing.
    - On the seven-address walk at ss and fs (runs ``walk_base``,

@@ -10,8 +10,8 @@ The 12T cell writes only where WL and WWL are both high. WWL runs down the
 columns, so the other words of the selected row are read but never written, and
 the read port discharges the bitline through a stack that the storage nodes do
 not see. Every block is a hand-written SPICE subcircuit on the kit's
-`nfet_01v8` and `pfet_01v8`, with the mux leg on `pfet_01v8_lvt`, and the controller is SystemVerilog that yosys maps
-to `sky130_fd_sc_hd` cells, which the testbenches simulate in transistors.
+`nfet_01v8` and `pfet_01v8`, with the mux leg on `pfet_01v8_lvt`, and the
+controller is SystemVerilog that yosys maps to `sky130_fd_sc_hd` cells, which the testbenches simulate in transistors.
 
 ## Block diagram
 
