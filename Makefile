@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 export TMPDIR := /tmp
 
-.PHONY: all ctrl gmid stimulus requirements test walk pattern layout picture crossings spread signoff clean
+.PHONY: all ctrl dp_half logic gmid stimulus requirements test walk pattern layout picture crossings spread flow signoff clean
 
 all: ctrl
 
@@ -17,6 +17,16 @@ build/bhars_ctrl.spice: rtl/bhars_ctrl.sv scripts/synth_ctrl.tcl scripts/ctrl_sp
 	mkdir -p build
 	yosys -q -c scripts/synth_ctrl.tcl -l build/bhars_ctrl.yosys.log
 	$(PYTHON) scripts/ctrl_spice.py build/bhars_ctrl.json $@
+
+# OpenRAM dual-port half cells from the kit, for the rsnm_dp bench
+dp_half: build/spice/openram_dp_half.spice
+
+build/spice/openram_dp_half.spice: scripts/openram_dp_half.py
+	$(PYTHON) scripts/openram_dp_half.py
+
+# Controller logic benches on the RTL and the gate netlist
+logic: ctrl
+	$(PYTHON) scripts/logic.py
 
 # Sizing tables
 gmid:
@@ -59,12 +69,27 @@ spread: layout
 crossings: ctrl layout
 	$(PYTHON) scripts/crossings.py
 
+# Input setup and hold bisected on the controller, and pin capacitance, outside CI
+.PHONY: setup-hold
+setup-hold: ctrl
+	$(PYTHON) scripts/setup_hold.py
+
+# Controller through the stock OpenROAD flow, routed and timed
+flow:
+	scripts/flow.sh
+
 # Sign-off, every configuration
-signoff: ctrl layout
+signoff: ctrl layout dp_half
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
+
+# Datasheet plots into doc/ from the folder of a sign-off run, outside CI
+RUN ?= build/signoff/bhars
+.PHONY: plots
+plots: requirements
+	$(PYTHON) scripts/datasheet_plots.py $(RUN)
 
 clean:
 	rm -rf build

@@ -26,5 +26,7 @@ option numdgt=7
 run
 wrdata butterfly.txt v(qa) v(qb)
 echo "rsnm: wrote butterfly.txt"
+* quit ends the batch run here, or ngspice would run the sweep a second time
+quit
 .endc
 .end

@@ -65,6 +65,9 @@ save v(xcol.xr15.q) v(xcol.xr15.qb)
 let failing = 0
 let passing = supply
 let step = 0
+let trip_level = vector(10)
+let trip_q = vector(10)
+let trip_qb = vector(10)
 while step < 10
   let middle = (failing + passing) / 2
   alterparam level = $&middle
@@ -72,6 +75,9 @@ while step < 10
   tran 20p 30n
   let q_end = v(xcol.xr15.q)[length(v(xcol.xr15.q)) - 1]
   let qb_end = v(xcol.xr15.qb)[length(v(xcol.xr15.qb)) - 1]
+  let trip_level[step] = middle
+  let trip_q[step] = q_end
+  let trip_qb[step] = qb_end
   if q_end < supply / 2 and qb_end > supply / 2
     let passing = middle
     echo "wm: level $&middle V writes"
@@ -85,5 +91,15 @@ end
 
 let wm = (supply - failing) * 1000
 echo "wm_mv = $&wm"
+
+* storage nodes at the end of each step, for the datasheet
+setplot new
+let level = trip_level
+setscale level
+let q = trip_q
+let qb = trip_qb
+set wr_singlescale
+set wr_vecnames
+wrdata trip.txt q qb
 .endc
 .end

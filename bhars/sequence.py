@@ -77,6 +77,14 @@ def access():
             Access(True, True, address, 0), Access(True, False, address, 0)]
 
 
+def model_access():
+    """Word 0 of the top row read as set up (0), written with 1 and read again.
+
+    The model bench presets dout high, so the first read falls and the second rises."""
+    address = (ROWS - 1) * WORDS
+    return [IDLE, Access(True, False, address, 0), Access(True, True, address, FULL), Access(True, False, address, FULL)]
+
+
 def power():
     """Alternating writes and reads that move every bit, after two cycles to settle."""
     cycles = [IDLE, IDLE]

@@ -47,9 +47,17 @@ def check_curve(sweep, output, name):
     tolerance = 0.05 * supply
     if supply <= 0 or abs(sweep[0]) > 0.01 * supply:
         raise CurveError(f"curve {name}: sweep runs from {sweep[0]:g} to {supply:g} V, not from 0 to the supply")
-    if abs(output[0] - supply) > tolerance or output[-1] > tolerance:
-        raise CurveError(f"curve {name}: output goes from {output[0]:g} to {output[-1]:g} V "
-                         f"over a sweep to {supply:g} V, so the curve does not span the supply")
+
+    # Catch a sweep that stops short, which leaves the high node above its end
+    if abs(output[0] - supply) > tolerance:
+        raise CurveError(f"curve {name}: output starts at {output[0]:g} V but the sweep ends at {supply:g} V, "
+                         f"so the sweep does not span the supply")
+
+    # Allow a low node lifted by a read access device, as long as the half switches
+    if output[-1] > 0.5 * supply:
+        raise CurveError(f"curve {name}: output ends at {output[-1]:g} V, above half the {supply:g} V supply, "
+                         f"so the half never switches")
+
     for earlier, later in zip(output, output[1:]):
         if later > earlier + tolerance:
             raise CurveError(f"curve {name}: output rises by {later - earlier:g} V, not an inverter")
@@ -121,10 +129,12 @@ def main(argv=None):
     parser.add_argument("file", help="columns: input sweep, curve of half a, curve of half b (V)")
     arguments = parser.parse_args(argv)
     try:
-        upper_left, lower_right = margin(arguments.file)
+        sweep, first, second = read_butterfly(arguments.file)
+        upper_left, lower_right = lobes(sweep, first, second)
     except CurveError as error:
         print(f"snm: error: {error}", file=sys.stderr)
         return 1
+    print(f"snm: low nodes {first[-1] * 1e3:.1f} mV and {second[-1] * 1e3:.1f} mV at {sweep[-1]:g} V")
     print(f"snm: lobes {upper_left * 1e3:.1f} mV and {lower_right * 1e3:.1f} mV")
     print(f"rsnm_mv = {min(upper_left, lower_right) * 1e3:.2f}")
     return 0

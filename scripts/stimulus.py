@@ -20,6 +20,8 @@ BENCHES = {
     "access": (sequence.access, 20e-9, 1),
     "access_low": (sequence.access, 40e-9, 0),
     "power": (sequence.power, 20e-9, 1),
+    "model": (sequence.model_access, 20e-9, 1),
+    "model_low": (sequence.model_access, 40e-9, 0),
 }
 
 
@@ -67,6 +69,8 @@ def marks(cycles, period):
     names = {"t_first": first, "t_last_read": reads[-1], "t_end": len(cycles)}
     if len(reads) >= 3:
         names |= {"t_read_rise": reads[-2], "t_read_fall": reads[-1]}
+    elif len(reads) == 2:
+        names |= {"t_read_fall": reads[0], "t_read_rise": reads[1]}
     return " ".join(f"{name}={(rise(index, period) - period / 4) * 1e9:.3f}n" for name, index in names.items())
 
 

@@ -25,6 +25,17 @@ def inverter(low, high):
     return curve
 
 
+def lifted(low, high, floor):
+    """Inverter whose low level is held at floor, as a read access device holds it."""
+    def curve(x):
+        if x <= low:
+            return SUPPLY
+        if x >= high:
+            return floor
+        return SUPPLY - (SUPPLY - floor) * (x - low) / (high - low)
+    return curve
+
+
 def write_case(name, first, second, stop=SUPPLY, step=0.001):
     path = CASES / name
     CASES.mkdir(exist_ok=True)
@@ -105,3 +116,40 @@ def test_missing_empty_and_garbled_fail():
         print(f"{path.name}: {result.stderr.strip()}")
         assert result.returncode != 0
         assert "error" in result.stderr
+
+
+def test_lifted_low_nodes_both_orders():
+    # Along y = x + c the x gap between the curves grows while both ends are on slopes and shrinks once one
+    # end reaches the other curve's low level, so each side is taken at that kink: upper left, b's low level
+    # x = 0.2 meets a's slope y = 2.8 - 4.5x at c = 0.4, side (2.8 - 0.4) / 5.5 - 0.2 = 13/55; lower right,
+    # a's low level y = 0.1 meets b's slope x = 2.6 - 4y at c = -0.5, side (2.6 + 4 * 0.5) / 5 - 0.6 = 8/25
+    first = lifted(0.4, 0.6, 0.1)
+    second = lifted(0.4, 0.6, 0.2)
+    small, large = 13 / 55, 8 / 25
+
+    forward = snm.margin(write_case("snm_lifted_ab.txt", first, second))
+    backward = snm.margin(write_case("snm_lifted_ba.txt", second, first))
+    print(f"lifted forward {forward}, backward {backward}")
+    assert forward == pytest.approx((small, large), abs=1e-3)
+    assert backward == pytest.approx((large, small), abs=1e-3)
+
+    for name in ("snm_lifted_ab.txt", "snm_lifted_ba.txt"):
+        result = run_cli(CASES / name)
+        assert result.returncode == 0, result.stderr
+        assert "rsnm_mv = 236.36" in result.stdout
+
+
+def test_lifted_curve_stopping_short_fails():
+    path = write_case("snm_lifted_short.txt", lifted(0.4, 0.6, 0.1), lifted(0.4, 0.6, 0.2), stop=0.9)
+    with pytest.raises(snm.CurveError, match="does not span the supply"):
+        snm.margin(path)
+    result = run_cli(path)
+    print(f"{path.name}: {result.stderr.strip()}")
+    assert result.returncode != 0
+    assert "rsnm_mv" not in result.stdout
+
+
+def test_half_that_never_switches_fails():
+    path = write_case("snm_lifted_stuck.txt", lifted(0.4, 0.6, 0.6), lifted(0.4, 0.6, 0.1))
+    with pytest.raises(snm.CurveError, match="never switches"):
+        snm.margin(path)

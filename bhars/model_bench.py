@@ -1,0 +1,360 @@
+"""Model bench: each term of a read on its own block, and the macro's own access."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from bhars import model
+from bhars.pattern import read_spread
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches" / "model"
+CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+# Modes: name suffix, supply variable, speed pin, clock period, access stimulus
+MODES = {
+    "full": ("", "SIGNOFF_VDD", 1, 20e-9, "model.inc"),
+    "low": ("_low", "SIGNOFF_VLOW", 0, 40e-9, "model_low.inc"),
+}
+
+# Splits at which the sense amplifier's regeneration is measured, V
+REGENERATION_SPLITS = (0.1, 0.5)
+
+# Bitline drops at which the cell's read charge is measured, V, as in cell.sp
+READ_DROPS = (0.1, 0.6)
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s|$)")
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def cell_library(folder):
+    """Kit standard cells that the controller netlist instances, copied to the run folder."""
+    controller = (ROOT / "build" / "bhars_ctrl.spice").read_text()
+    wanted = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", controller))
+    source = Path(environment("PDK_ROOT")) / CELL_LIBRARY
+    found, keep, lines = set(), False, []
+    for line in source.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            keep = words[1] in wanted
+            if keep:
+                found.add(words[1])
+        if keep:
+            lines.append(line)
+        if words and words[0].lower() == ".ends":
+            keep = False
+    missing = wanted - found
+    if missing:
+        raise BenchError(f"{source} lacks {', '.join(sorted(missing))}")
+    path = folder / "cells_hd.spice"
+    path.write_text("* sky130_fd_sc_hd cells of the controller, copied from the kit by bhars/model_bench.py\n"
+                    + "\n".join(lines) + "\n")
+    return path
+
+
+def cell_states(vsup):
+    """Initial storage nodes: the drawn cores' cells and the schematic row hold 0."""
+    lines = []
+    for group in range(4):
+        for row in range(16):
+            lines.append(f".ic v(xg{group}.xcol_xr{row}_q)=0 v(xg{group}.xcol_xr{row}_qb)={vsup}")
+    return lines
+
+
+def run_deck(name, folder, deck, setup):
+    """Run one block deck in its own folder and return the figures it prints."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "model.inc").write_text("\n".join(setup) + "\n")
+    (folder / "run.sp").write_text((BENCHES / deck).read_text())
+    print(f"model: running {name}", flush=True)
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "run.log").read_text()
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {folder / 'run.log'}")
+    for marker in ("Error", "error:", "failed"):
+        for line in text.splitlines():
+            if marker in line and "measure" not in line.lower():
+                raise BenchError(f"{name}: '{line.strip()}' in {folder / 'run.log'}")
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def need(figures, name, where):
+    if name not in figures:
+        raise BenchError(f"{where}: no figure {name}")
+    return figures[name]
+
+
+def split_terms(label, folder, setup, vsup):
+    """Clock, decoder and chain bench, then the read charge and sensed node over its window."""
+    states = cell_states(vsup)
+    front = run_deck(f"{label}clock, decoders and chain", folder / "front", "front.sp",
+                     setup + states + [f".ic v(xr{column}.q)=0 v(xr{column}.qb)={vsup}"
+                                       for column in (1, 2, 3, 5, 6, 7, 9, 10, 11, 13, 14, 15)])
+    window = (need(front, "chain_ns", "front") - need(front, "skew_ns", "front")) * 1e-9
+    cell = run_deck(f"{label}read charge and bitline", folder / "cell", "cell.sp",
+                    setup + [f".param window={window:.4e} wl_edge={need(front, 'wl_edge_ns', 'front') * 1e-9:.4e}"]
+                    + [line.replace("xg0.", f"{core}.") for core in ("xread_a", "xread_b", "xsensed")
+                       for line in states[:16]])
+    current = model.ReadCurrent(READ_DROPS[0], need(cell, "read_a_fc", "cell") * 1e-15 / window,
+                                READ_DROPS[1], need(cell, "read_b_fc", "cell") * 1e-15 / window)
+    return front, window, current, abs(need(cell, "bitline_ff", "cell")) * 1e-15
+
+
+def mode_setup(mode, common):
+    suffix, supply_name, speed, period, stimulus = MODES[mode]
+    vsup = float(environment(supply_name))
+    return vsup, common + [f".param vsup={vsup} spd={speed} period={period}"]
+
+
+def split_only(mode, base, common):
+    """The weakest cell's split at SAE alone, the short run of the sense timing."""
+    suffix = MODES[mode][0]
+    vsup, setup = mode_setup(mode, common)
+    front, window, current, capacitance = split_terms(f"{mode} ", base / mode, setup, vsup)
+    nominal = current.split(window, capacitance)
+    for stem, unit, value in [("chain", "ns", need(front, "chain_ns", "front")), ("window", "ns", window * 1e9),
+                              ("bitline", "ff", capacitance * 1e15), ("split", "mv", nominal * 1e3),
+                              ("split_weak", "mv", model.weakest_split(nominal, read_spread()) * 1e3)]:
+        print(f"{stem}{suffix}_{unit} = {value:.4g}")
+
+
+def measure_mode(mode, base, common):
+    suffix, stimulus = MODES[mode][0], MODES[mode][4]
+    vsup, setup = mode_setup(mode, common)
+    folder = base / mode
+    states = cell_states(vsup)
+    front, _, current, capacitance = split_terms(f"{mode} ", folder, setup, vsup)
+    split_a, split_b = REGENERATION_SPLITS
+    sense_states = states + [f".ic v(xg{group}.xsa_q)={0 if group % 2 == 0 else vsup} "
+                             f"v(xg{group}.xsa_qb)={vsup if group % 2 == 0 else 0}" for group in range(4)]
+    sense = run_deck(f"{mode} sense amplifier at {split_a * 1e3:.0f} and {split_b * 1e3:.0f} mV",
+                     folder / "sense", "sense.sp",
+                     setup + [f".param split_a={split_a} split_b={split_b}"] + sense_states)
+    regeneration, output = {}, {}
+    for direction in ("rise", "fall"):
+        regeneration[direction] = model.SplitDelay(
+            split_a, need(sense, f"regeneration_{direction}_a_ns", "sense") * 1e-9,
+            split_b, need(sense, f"regeneration_{direction}_b_ns", "sense") * 1e-9)
+        output[direction] = model.SplitDelay(
+            split_a, need(sense, f"output_{direction}_a_ns", "sense") * 1e-9,
+            split_b, need(sense, f"output_{direction}_b_ns", "sense") * 1e-9)
+
+    macro_setup = setup + [
+        f".include {ROOT / 'spice' / 'bhars_macro.spice'}",
+        f".include {ROOT / 'benches' / 'macro_top.inc'}",
+        f".include {ROOT / 'benches' / 'stimulus' / stimulus}",
+        f".include {ROOT / 'benches' / 'stimulus' / 'array_state.inc'}",
+    ] + [f".ic v(xmacro.xg{bit}c0.xsa_q)={vsup} v(xmacro.xg{bit}c0.xsa_qb)=0" for bit in range(4)]
+    macro = run_deck(f"{mode} macro access", folder / "macro", "macro.sp", macro_setup)
+
+    path = model.Path(
+        clock=need(front, "clock_ns", "front") * 1e-9,
+        wordline=need(front, "wordline_ns", "front") * 1e-9,
+        skew=need(front, "skew_ns", "front") * 1e-9,
+        chain=need(front, "chain_ns", "front") * 1e-9,
+        current=current,
+        capacitance=capacitance,
+        regeneration=regeneration,
+        output=output,
+    )
+    simulated = max(need(macro, "access_rise_ns", "macro"), need(macro, "access_fall_ns", "macro")) * 1e-9
+    macro_split = min(need(macro, "split_rise_mv", "macro"), need(macro, "split_fall_mv", "macro"))
+    return suffix, path, simulated, macro_split
+
+
+def report(suffix, path, simulated, macro_split):
+    direction, access = path.worst()
+    nominal = path.split
+    figures = [
+        ("clock", "ns", path.clock * 1e9),
+        ("wordline", "ns", path.wordline * 1e9),
+        ("chain", "ns", path.chain * 1e9),
+        ("window", "ns", path.window * 1e9),
+        ("read", "ua", path.read_current * 1e6),
+        ("bitline", "ff", path.capacitance * 1e15),
+        ("split", "mv", nominal * 1e3),
+        ("split_sim", "mv", macro_split),
+        ("split_weak", "mv", model.weakest_split(nominal, read_spread()) * 1e3),
+        ("sense", "ns", path.sense(direction) * 1e9),
+        ("output", "ns", path.buffer(direction) * 1e9),
+        ("access_model", "ns", access * 1e9),
+        ("access_sim", "ns", simulated * 1e9),
+        ("access", "error_pct", model.error_pct(access, simulated)),
+    ]
+    print(f"model: slowest read has dout {'rising' if direction == 'rise' else 'falling'}")
+    for stem, unit, value in figures:
+        print(f"{stem}{suffix}_{unit} = {value:.4g}")
+
+
+# Sampled bench: instances and the splits stepped over them
+AMPLIFIERS = 64
+CELLS = 64
+OFFSET_STEP = 0.005
+OFFSET_RANGE = 0.05
+
+
+def offset_instances(vsup, splits, probe_time):
+    """Amplifiers of offset.sp, with an SAE buffer for each eight, and one run for each split."""
+    lines = []
+    for index in range(1, AMPLIFIERS + 1):
+        group = (index - 1) // 8 + 1
+        if (index - 1) % 8 == 0:
+            lines += [
+                f"xbp{group} sae_mid{group} sae_in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+                f"xbn{group} sae_mid{group} sae_in 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58",
+                f"xdp{group} sae{group} sae_mid{group} vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+                f"xdn{group} sae{group} sae_mid{group} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+            ]
+        lines += [
+            f"rs{index} sbl_level sbl{index} 20k",
+            f"rsb{index} sblb_level sblb{index} 20k",
+            f"cs{index} sbl{index} 0 20f",
+            f"csb{index} sblb{index} 0 20f",
+            f"xs{index} sbl{index} sblb{index} sae{group} dout{index} vdd 0 bhars_sense",
+            f"cd{index} dout{index} 0 10f",
+        ]
+    # Step the level sources with alter, which keeps the parsed circuit
+    lines.append(".control")
+    for step, split in enumerate(splits):
+        lines += [f"alter vsbl dc = {vsup - max(-split, 0.0):.6f}", f"alter vsblb dc = {vsup - max(split, 0.0):.6f}",
+                  "run", f"echo \"split_step = {step}\""]
+        for index in range(1, AMPLIFIERS + 1):
+            lines.append(f"meas tran left{index} find v(xs{index}.outl) at={probe_time}")
+            lines.append(f"meas tran right{index} find v(xs{index}.outr) at={probe_time}")
+    lines.append(".endc")
+    return lines
+
+
+def spread_instances(vsup):
+    """Cells of spread.sp, each set to hold 0 on its bl side and reading through its own ammeters.
+
+    The operating point takes .nodeset, not .ic, to choose the stored state."""
+    lines = []
+    for index in range(1, CELLS + 1):
+        lines += [
+            f"via{index} bl bla{index} 0",
+            f"vib{index} bl blb{index} 0",
+            f"xc{index} bla{index} blb{index} wl 0 vdd 0 bhars_cell",
+            f".nodeset v(xc{index}.q)=0 v(xc{index}.qb)={vsup}",
+        ]
+    return lines
+
+
+BRANCH = re.compile(r"^\s*(vi[ab])(\d+)#branch\s+([-+0-9.eE]+)\s*$")
+
+
+def cell_currents(folder):
+    """Read current of each cell from the operating point: the larger of its two bitlines."""
+    currents = {}
+    for line in (folder / "run.log").read_text().splitlines():
+        match = BRANCH.match(line)
+        if match:
+            index = int(match.group(2))
+            currents[index] = max(currents.get(index, 0.0), float(match.group(3)))
+    missing = [index for index in range(1, CELLS + 1) if index not in currents]
+    if missing:
+        raise BenchError(f"cell currents: {len(missing)} of {CELLS} cells printed no current")
+    return [currents[index] for index in range(1, CELLS + 1)]
+
+
+def offsets(text, splits):
+    """Each amplifier's offset: where its decision turns to sbl, from the count of steps it took sbl."""
+    wins = [0] * AMPLIFIERS
+    blocks = re.split(r"^split_step = \d+\s*$", text, flags=re.MULTILINE)[1:]
+    if len(blocks) != len(splits):
+        raise BenchError(f"offset runs: {len(blocks)} of {len(splits)} ended")
+    for block in blocks:
+        figures = dict((match.group(1), float(match.group(2)))
+                       for match in map(FIGURE.match, block.splitlines()) if match)
+        for index in range(1, AMPLIFIERS + 1):
+            left = need(figures, f"left{index}", "offset run")
+            right = need(figures, f"right{index}", "offset run")
+            wins[index - 1] += left < right
+    top = splits[-1]
+    return [top - count * OFFSET_STEP + OFFSET_STEP / 2 for count in wins], wins
+
+
+def read_fail(base, common):
+    """Read-failure probability of one sample at the corner's supply in the low-voltage mode."""
+    vsup = float(environment("SIGNOFF_VDD"))
+    folder = base / "fail"
+    setup = common + [f".param vsup={vsup} spd=0 period=40e-9"]
+    _, window, current, capacitance = split_terms("", folder, setup, vsup)
+
+    count = round(OFFSET_RANGE / OFFSET_STEP)
+    splits = [step * OFFSET_STEP for step in range(-count, count + 1)]
+    run_deck(f"{AMPLIFIERS} amplifiers over {len(splits)} splits", folder / "offset", "offset.sp",
+             setup + [".param split=0"] + offset_instances(vsup, splits, "2.4n"))
+    offset_values, wins = offsets((folder / "offset" / "run.log").read_text(), splits)
+    clipped = sum(1 for won in wins if won in (0, len(splits)))
+    run_deck(f"{CELLS} cells", folder / "spread", "spread.sp", setup + spread_instances(vsup))
+    currents = cell_currents(folder / "spread")
+    offset_mean, offset_sigma = model.mean_sigma(offset_values, "sense amplifier offset")
+    current_mean, current_sigma = model.mean_sigma(currents, "cell read current")
+
+    mean_split = current.split(window, capacitance)
+    probability = model.read_failure(mean_split, current_sigma / current_mean, offset_sigma)
+    print(f"model_fail: {clipped} of {AMPLIFIERS} amplifiers kept one decision over the whole "
+          f"{splits[0] * 1e3:+.0f} to {splits[-1] * 1e3:+.0f} mV range and count at its edge")
+    for name, value in [("offset_mean_mv", offset_mean * 1e3), ("offset_sigma_mv", offset_sigma * 1e3),
+                        ("read_mean_ua", current_mean * 1e6), ("read_sigma_ua", current_sigma * 1e6),
+                        ("window_ns", window * 1e9), ("bitline_ff", capacitance * 1e15),
+                        ("split_mv", mean_split * 1e3), ("read_fail_prob", probability)]:
+        print(f"{name} = {value:.4g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="model of the read access against the macro")
+    parser.add_argument("--modes", nargs="+", default=list(MODES), choices=list(MODES))
+    parser.add_argument("--fail", action="store_true", help="read-failure probability of one mismatch sample")
+    parser.add_argument("--split", action="store_true", help="the weakest cell's split at SAE alone")
+    arguments = parser.parse_args(argv)
+    try:
+        base = Path(environment("SIGNOFF_DIR"))
+        common = [f".include {environment('SIGNOFF_HEADER')}",
+                  f".include {environment('SIGNOFF_NETLIST')}",
+                  f".include {cell_library(base)}",
+                  f".include {ROOT / 'build' / 'bhars_ctrl.spice'}",
+                  f".include {ROOT / 'spice' / 'bhars_column.spice'}"]
+        if arguments.fail:
+            read_fail(base, common)
+        elif arguments.split:
+            for mode in arguments.modes:
+                split_only(mode, base, common)
+        else:
+            for mode in arguments.modes:
+                report(*measure_mode(mode, base, common))
+    except (BenchError, model.ModelError, OSError) as error:
+        print(f"model: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
