@@ -58,6 +58,62 @@ Split at SAE too small at fs and sf
    at fs and 326.9 mV at sf in low-voltage mode (``pattern_low --corner ss``,
    ``fs``, ``sf``).
 
+Model
+-----
+
+Split at SAE overestimated by the read current at full word line
+   The first model took the read current from an operating point with WL at
+   the supply and the bitline 0.1 V down, 67.8 uA at ss, 1.62 V, 0 C, and
+   gave a split of 1.71 V at SAE against 0.83 V in the macro. The far-end WL
+   rises over 0.26 ns, so the cell conducts little at the start of the window.
+   The read current is now the charge that the cell draws over the window
+   under a WL edge like the far end's, divided by the window. That gave
+   1.21 V, still 44 % over.
+
+Split at SAE overestimated by a constant read current
+   With the bitline held 0.6 V down, the cell draws 13.0 fC over the window
+   at ss, 1.62 V, against 45.9 fC at 0.1 V down, because the low-threshold
+   mux leg passes less as the bitline falls. The read charge is now measured
+   at both drops, the current is taken as straight between them, and the
+   split is solved where the current at half the split's drop discharges the
+   sensed node in the window. At ss, 0 C that gave 741 mV against 833 mV in
+   the macro at full speed, and 808 mV against 687 mV in the low-voltage
+   mode, with the access within 3.0 % and 4.5 % (``signoff sim
+   signoff/bhars.toml model --corner ss``). Over every corner in the CI run
+   of revision 09bdd24, the model's split is 12 to 25 % under the macro's at
+   full speed, but up to 18 % over it in the low-voltage mode (808 mV against
+   686 mV at ss, 0 C), where the model_split_low row is therefore optimistic
+   by that much. Its worst, 299.6 mV at sf, would still hold 200 mV with
+   18 % taken off, and pattern_low judges the split on the macro itself.
+
+Offset bench too slow for CI
+   The first ``model_fail`` deck put 64 amplifiers on 16 sense enable chains,
+   with 64 cells, in one 7 ns transient, and stepped the split over 25 runs.
+   Each run took about a minute. The cells moved to an operating point of
+   their own (2 s), SAE now comes from one buffer for each eight amplifiers,
+   and the transient is 2.5 ns, so the 21 runs of the offset deck take about
+   2.5 minutes. Stepping the split with ``alter`` on the level sources instead
+   of ``alterparam`` gave the same 64 offsets and saved little.
+
+Model bench too long for CI
+   The first model bench ran the sense deck once for each of the two splits
+   and the access benches' eight cycles on the macro, about 12 minutes a run
+   on a loaded machine, and CI runs it at five corners and two temperatures.
+   The sense deck now measures both splits at once, two bit groups each, and
+   the macro runs four cycles (``benches/stimulus/model.inc``): an idle cycle,
+   a read of the 0 that the cell holds with dout preset high, a write of 1
+   and a read. At ss, 0 C the access and the split came out as before
+   (3.163 ns and 7.368 ns).
+
+Read-current cells lost their state at 85 C
+   In the first CI run of ``model_fail``, on an earlier revision of this work
+   that was not kept, the 64 cells of
+   the spread deck read 35 uA on average at ss, 1.3 V, 0 C but 0.2 uA at
+   85 C, and read failure came out as 0.13 to 0.22. The deck is an operating
+   point, which ignores ``.ic``, so the state each cell settled in was left to
+   the solver. The cells now take ``.nodeset``, and at 85 C they read
+   32.9 uA with a sigma of 4.2 uA on one sample run outside CI.
+
 Controller
 ----------
 
@@ -72,6 +128,36 @@ Low-power special cells in the latches
    With no restriction, yosys built the input latches from the kit's
    lpflow isolation latches and buffers. The synthesis script excludes lpflow,
    clock, probe and zero-drive cells, so the latches map to dlxtp_1 and dlrtp_1.
+
+Stock flow dropped the derate after floorplan
+   Each stage of the stock OpenROAD flow reads the SDC that the stage before
+   wrote, and that copy has no ``set_timing_derate`` and no
+   ``set_max_transition``, so repair ran without them. ``flow/stage.tcl``,
+   hooked in through ``LAYER_PARASITICS_FILE``, reads the platform's
+   parasitics and then those two lines from ``flow/bhars_ctrl.sdc`` again.
+   The flow's own last slack then matched the derated figure, 1.40 ns.
+
+Clock tree balanced through the word line gate
+   Traced from clk, the tree also ran through the precharge and word line
+   gates, and balancing put up to ten ``clkbuf_16`` delay buffers between
+   pre_n and the word line gate, about 2.5 ns at the slow corner and 0.14 ns
+   of setup slack left. ``CTS_ARGS`` with ``-clk_nets open`` builds the tree
+   on the latch gate net alone.
+
+Delay cells as port buffers
+   ``buffer_ports`` chose ``clkdlybuf4s15_1``, and the footprint rule then kept
+   it from being swapped for a buffer. Edges on pre_n reached 3.9 ns at
+   1.28 V and the low-voltage setup check failed by 1 ns.
+   ``BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2`` fixed it.
+
+Die too small for the hold buffers
+   Detailed placement failed after clock tree synthesis (DPL-0036) once hold
+   and port buffers were added to a 50 by 50 um die. The die is 80 by 80 um.
+
+Latch loop cut by the timer
+   OpenSTA broke the loop en_q, precharge gate, latch gate at the en_q input
+   without a message. The SDC now names that arc, found from net en_q on the
+   precharge gate, and stops if the pin is not found.
 
 Column decoder
 --------------
@@ -89,8 +175,8 @@ Replica loads after the cell grew
    the new widths (WL: four gates of 5.12 um, WWL: eight of 12.4 um, still 10%
    over the real line).
 
-Drivers written out by hand
-   The row decoder wrote each of its sixteen WL drivers out by hand, and the
+Drivers written out one by one
+   The row decoder wrote each of its sixteen WL drivers out one by one, and the
    column decoder its four WWL drivers, so a size changed in one place could
    differ from its neighbours. Each is now one subcircuit (bhars_wl_driver,
    bhars_wwl_driver) instanced sixteen and four times, with the reasons for its
@@ -222,13 +308,13 @@ Pattern runs killed for memory
    Each pattern run holds about 3.1 GB, and CI runs six side by side on a
    machine with 23 GB. In the first whole ``.ci/run`` on a clean clone two
    ``pattern_low`` runs were killed by the kernel for memory, because further
-   ngspice runs had been started beside CI by hand. Nothing else heavy runs beside
+   ngspice runs had been started beside CI. Nothing else heavy runs beside
    ``.ci/run`` now; six pattern runs at a time leave about 4 GB free.
 
    The same happened once more while ``make crossings`` ran: with two
-   whole-macro runs of its own and five started beside it by hand, seven held
+   whole-macro runs of its own and five started beside it, seven held
    22 of the 23 GB, and the kernel killed the crossing's access run at
-   ff_passive_high and a pattern_low run started by hand. The crossing's access
+   ff_passive_high and a pattern_low run started beside it. The crossing's access
    runs were then repeated alone (``python3 scripts/crossings.py --only access
    --jobs 1 --macro-jobs 1``), which also rewrote ``doc/crossings.rst``.
 
@@ -407,3 +493,29 @@ CI over its time with the extracted core
    over the 240 that two cores hold in 120 minutes, and nearly all of them
    are the ten pattern runs; no cut inside the tolerance was found for that
    yet.
+
+CI passed a failed sign-off
+   The first whole ``.ci/run`` with the model, on an earlier revision of this
+   work that was not kept, ended with exit 0 although
+   ``signoff run signoff/bhars.toml`` gave SIGNOFF FAIL. ``time -o`` writes
+   "Command exited with non-zero status 1" above its figures when the command
+   fails, the CPU sum read both lines as one number, and the shell's arithmetic
+   error skipped the return of the run's status. The sum now reads only the
+   line of two numbers. The failure itself was four full-speed pattern runs
+   killed by the kernel for want of memory in the run's fourth minute, when
+   whole-macro simulations of 3 GB each, started outside CI, ran beside the
+   six of CI. The run was repeated with nothing beside it.
+
+CI time with the model and the flow
+   The whole ``.ci/run`` on a clean clone of revision 09bdd24, with the model,
+   ``model_fail``, the split, logic and flow benches and the OpenRAM
+   dual-port cell's read margin added, took 4,124 s (68.7 minutes) on eight
+   cores, inside the 90 set for it. ``signoff run signoff/bhars.toml`` took
+   4,101 s (spec 3,981 s, faults 119 s) and 398 CPU-minutes, and
+   ``signoff/bhars_core.toml`` 115 s beside it and 3. Each model run took
+   about 6 minutes and each ``model_fail`` run about 5, and the longest
+   single run was ``pattern`` at ff, about 29 minutes (times read from the
+   run folder's files). The 402 CPU-minutes of all simulator runs are 162
+   over the 240 that two cores hold in 120 minutes: the ten pattern runs are
+   about 275 of them, the ten model runs about 60 and the six ``model_fail``
+   runs about 29. This budget stays unmet.

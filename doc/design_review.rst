@@ -4,7 +4,7 @@ Design review findings
 The plan was reviewed twice before and during the first circuit. The first review
 found R1 to R10. The second review, done by reading the plan and the specification
 with nothing simulated, found S1 to S5. A third review, of the first whole circuit
-with every corner simulated on the schematic, found V1 to V7. Every case below held for the plan as it
+with every corner simulated on the schematic, found V1 to V8. Every case below held for the plan as it
 stood. The table gives the failing case, its severity, the fix and the test or run
 that covers it. Where nothing covers a case yet, the reason is given and the part
 stands in ``signoff/pending``.
@@ -41,7 +41,11 @@ stands in ``signoff/pending``.
      - no margin
      - The chain starts at the far end of a replica wordline, so the window opens
        when the bitline moves.
-     - ``pattern.split_mv`` at every read (S1); the model's split is not built yet
+     - ``pattern.split_mv`` at every read (S1), and the model's weakest-cell
+       split at SAE in the model_split and model_split_low rows, every corner
+       at 0 and 85 C, and in the split_fs_hot row at fs, 85 C, which the
+       delay-chain fault
+       (``tests/faults/delay_chain_loads_minimum_length.patch``) fails
    * - R4
      - The run count was understated, and a 256-cycle run with body resistors can
        take 20 to 50 minutes.
@@ -58,28 +62,32 @@ stands in ``signoff/pending``.
      - misses a limit
      - Every term is simulated at the corner, and the window runs from the far-end
        WL to SAE.
-     - not built yet: the model stands in ``signoff/pending``
+     - model_agreement and model_agreement_low, every corner at 0 and 85 C;
+       the output term is simulated on the drawn core's SR latch and buffer into
+       10 fF, and ``tests/test_model.py`` holds the window to far-end WL to SAE
    * - R6
      - The model was held to the transistors only at full speed and at each
        corner's own temperature.
      - row checks the wrong thing
      - model_agreement at 0 and 85 C, and model_agreement_low for the
        low-voltage mode.
-     - not built yet: the model stands in ``signoff/pending``
+     - model_agreement and model_agreement_low rows
    * - R7
      - One model bench served a row with samples and one without, so the sigmas
        were 0 and the failure term divided by zero.
      - false failure
      - Two benches, ``model`` without mismatch and ``model_fail`` under the
        sampled row, which fails on a zero sigma.
-     - not built yet: both stand in ``signoff/pending``
+     - read_fail row (stretch) on ``model_fail``; ``tests/test_model.py``
+       checks that a zero sigma fails
    * - R8
      - The orders "precharge only after WL and WWL are low" and "WL only after the
        bitlines are precharged" were measured but held by no row.
      - a margin lost unseen
      - The pattern benches count every negative order margin as an error.
      - ``pattern.order_precharge_ns`` and ``pattern.order_wordline_ns``; the
-       logic bench and its controller fault are not built yet
+       logic_bench row, which the controller fault
+       (``tests/faults/controller_precharge_before_wl_falls.patch``) fails
    * - R9
      - rsnm and wm decks that read {vlow} would run at 1.4 V at tt and 1.5 V at
        ff while their rows name 1.3 V.
@@ -157,7 +165,7 @@ stands in ``signoff/pending``.
        access_1v3 on the extracted core: 3.17 ns and 7.37 ns at ss, 0 C (runs
        ``access --corner ss`` and ``access_low --corner ss``)
    * - V3
-     - The row decoder wrote each of its sixteen WL drivers out by hand, and the
+     - The row decoder wrote each of its sixteen WL drivers out one by one, and the
        column decoder its four WWL drivers likewise.
      - sizes kept in many places
      - One WL driver subcircuit instanced sixteen times and one WWL driver
@@ -194,3 +202,17 @@ stands in ``signoff/pending``.
      - It takes the smaller of the core count and six, and prints the wall time
        and CPU-minutes of each ``signoff run`` and their sum.
      - ``.ci/run``'s own output
+   * - V8
+     - The noise-margin extractor refused every read butterfly whose low node
+       an access transistor lifts off ground, as in every 6T-style cell. The
+       kit's OpenRAM dual-port cell, through the rsnm bench at tt and 1.3 V,
+       holds 0.11 V (8.6 % of the supply) and was stopped with "the curve does
+       not span the supply".
+     - the extractor serves only full-swing curves
+     - The extractor requires the sweep to run from 0 to the supply, judged by
+       the high node, and refuses a half whose output never falls below half
+       the supply. It takes the largest square inside the lobes as they are,
+       258 mV for the dual-port cell against 501 mV for the 12T cell.
+     - ``tests/test_snm.py``: two lifted curves with a square worked out in
+       closed form (13/55 V, 236.36 mV) in both orders, and the same curves stopping short of the
+       supply, which must fail; the rsnm_openram_dp row runs the dual-port cell

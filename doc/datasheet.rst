@@ -1,0 +1,461 @@
+BHARS datasheet
+===============
+
+BHARS is a 256-bit static RAM macro for SKY130 that holds 64 words of 4 bits.
+It is built for the weight buffers beside the MAC arrays of a CNN accelerator,
+where a word is written once and read many times. Each bit is a 12T cell whose
+read port discharges the bitline through a stack that the storage nodes do not
+see, so a read cannot disturb the data, and a cell is written only where its
+word line (WL) and its column's write word line (WWL) are both high. The four
+bits of a word lie four columns apart, so the three other words of the
+selected row are read but never written.
+
+You run the macro from one supply, either at full speed (1.62 to 1.98 V, 50 MHz)
+or in the low-voltage mode (1.3 to 1.5 V, 25 MHz), chosen by the speed pin.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 10 75
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - in
+     - Clock. The high phase is the access, the low phase precharges the bitlines.
+   * - rst_n
+     - in
+     - Clears the controller, active low. The array keeps its data.
+   * - en
+     - in
+     - An access takes place in this cycle.
+   * - we
+     - in
+     - 1 writes, 0 reads.
+   * - speed
+     - in
+     - 1 selects full speed, 0 the low-voltage mode. Change it only while the
+       macro is idle.
+   * - addr[5:0]
+     - in
+     - Word address. addr[5:2] selects the row and addr[1:0] the word in the row.
+   * - din[3:0]
+     - in
+     - Write data.
+   * - dout[3:0]
+     - out
+     - Read data, held from the end of a read until the next read ends.
+   * - vdd, vss
+     - supply
+     - One supply for the array, periphery and controller.
+
+Operation
+---------
+
+The inputs are taken by latches that close at the rising edge of clk. They
+open again only when precharge starts in the low phase, after WL and WWL have
+fallen at the far end of the array, so you may change the inputs at any time
+in the low phase once the hold time has passed.
+
+A read
+   At the rising edge the latches close, precharge ends and the decoded WL
+   rises. A replica word line rises with it, and at its far end it starts the
+   sense enable chain, whose delay sets the bitline split at SAE. The sense
+   amplifier resolves when SAE rises, its SR latch takes the result and dout
+   moves. When clk falls, WL falls, and precharge starts once the replica line
+   is low at the far end. dout then holds until the next read.
+
+A write
+   At the rising edge WL of the row and WWL of the addressed word's columns
+   rise together, and each write driver pulls one bitline of its column low.
+   dout does not move in a write.
+
+::
+
+               ______________                ______________
+   clk   _____|              |______________|              |_____
+         _____ ______________________________ ______________________
+   addr  _____X___read A_____________________X___write B____________
+                ___________                    ___________
+   WL    ______|           |__________________|           |________
+                                                ___________
+   WWL   ______________________________________|           |________
+                        __
+   SAE   ______________|  |_________________________________________
+         _________________ __________________________________________
+   dout  _________________X___data at A______________________________
+
+         ^ setup and hold of addr, din, we and en to the rising edge of clk
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 15 15 35
+
+   * - Mode
+     - speed
+     - Supply
+     - Clock
+     - Notes
+   * - Full speed
+     - 1
+     - 1.62 to 1.98 V
+     - up to 50 MHz
+     - Speed 1 below 1.62 V is not supported.
+   * - Low-voltage
+     - 0
+     - 1.3 to 1.5 V
+     - up to 25 MHz
+     - The sense enable chain runs with its speed legs off, so the bitline has
+       more time to split at the lower read current.
+
+To change mode, hold en low for a whole cycle, change speed while the macro is
+idle, and move the supply only after that. The latches take speed at the next
+rising edge of clk.
+
+Timing
+------
+
+Setup and hold
+~~~~~~~~~~~~~~
+
+Setup and hold are measured at the pins, from the 50 % point of clk rising to
+the 50 % point of the input, on the controller in transistors with the
+decoders and the array's estimated loads (``benches/setup_hold.sp``). An access
+passes when the intended value is taken: the right WL and WWL reach 90 % of the
+supply at the far end, no other line passes 10 %, write data holds while WWL is
+high, and the read flag is right. Each figure was bisected to 10 ps by
+``make setup-hold`` on revision 09bdd24 (``doc/setup_hold.csv``, every one of
+the 80 bisections closed, 31 minutes), at ss, 0 C and ff, 85 C, in each mode
+at the corner's supply. The table gives the larger of the rising and falling input's figure. A negative
+figure means that the input may move on the other side of the edge.
+
+.. list-table:: Setup and hold to clk rising, ns
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Condition
+     - addr setup
+     - din setup
+     - we setup
+     - en setup
+     - hold, addr, din, we
+     - en hold
+   * - ss, 0 C, 1.62 V, full speed
+     - 0.116
+     - 0.116
+     - 0.116
+     - 0.184
+     - 0.071
+     - 0.081
+   * - ss, 0 C, 1.3 V, low-voltage
+     - 0.414
+     - 0.405
+     - 0.375
+     - 0.570
+     - 0.117
+     - 0.117
+   * - ff, 85 C, 1.98 V, full speed
+     - 0.019
+     - 0.019
+     - 0.019
+     - 0.018
+     - 0.061
+     - 0.051
+   * - ff, 85 C, 1.5 V, low-voltage
+     - 0.054
+     - 0.054
+     - 0.054
+     - 0.063
+     - 0.077
+     - 0.077
+
+Allow at least 0.6 ns of setup and 0.12 ns of hold at every corner and in
+both modes. Only addr0, addr2, din0, we and en were bisected. Every address
+and data bit goes through the same latch cell with no wiring in the netlist,
+and each row bit and each column bit drives the same kind of decoder input, so
+the others match addr2, addr0 and din0. One point was checked on the whole
+macro (din0 rising at ss, 0 C, full speed, by
+``python3 scripts/setup_hold.py --only macro`` on revision 09bdd24, 5 minutes):
+written 20 ps inside the bisected setup, the cell took the new 1, and 20 ps
+outside, it kept the old 0. rst_n is an asynchronous clear and speed changes only while the macro is
+idle, so neither has a setup or hold figure, and reset recovery was not
+characterised. In the low-voltage mode at ss, a rising addr or din input has a
+band of about 40 ps between its setup and hold figures in which neither value
+is taken cleanly.
+
+Input capacitance
+~~~~~~~~~~~~~~~~~
+
+Each input was stepped through 500 ohm at tt, 1.8 V, 27 C, with the macro idle
+(clk low, en low, latches open), and its charge divided by the swing
+(``benches/pin_cap.sp``, ``doc/pin_capacitance.csv``, ``make setup-hold`` on
+revision 09bdd24). Rising and falling edges agree within 0.05 fF, except at
+clk (6.31 fF rising, 6.43 fF falling); the table gives the larger. A 10 fF
+capacitor on the same bench read 10.00 fF. The inputs reach only the
+controller.
+
+.. list-table:: Input capacitance at tt, fF
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Pin
+     - Capacitance
+   * - clk
+     - 6.43
+   * - rst_n
+     - 1.80
+   * - en, we, speed
+     - 1.33 to 1.34
+   * - addr[5:0], din[3:0]
+     - 1.33 to 1.34
+
+Clock to data out
+~~~~~~~~~~~~~~~~~
+
+Clock to dout is measured from clk rising at the pin to dout crossing half the
+supply into 10 fF, for word 0 of the top row at bit 3, the bit farthest from
+the word line drivers, in a read that moves dout up and one that moves it down,
+and the slower is given. Every figure below is the whole macro in transistors
+with the drawn core extracted, as the model bench simulates it beside its
+estimate, in the ``signoff run`` of CI on revision 09bdd24. Full speed runs at
+the corner's supply, and the low-voltage mode at the corner's low supply.
+
+.. list-table:: Clock to dout, ns
+   :header-rows: 1
+   :widths: 16 16 17 17 17 17
+
+   * - Corner
+     - Full speed supply
+     - Full speed, 0 C
+     - Full speed, 85 C
+     - Low-voltage supply
+     - Low-voltage, 0 C / 85 C
+   * - tt
+     - 1.8 V
+     - 2.09
+     - 2.20
+     - 1.4 V
+     - 4.30 / 4.07
+   * - ss
+     - 1.62 V
+     - 3.16
+     - 3.09
+     - 1.3 V
+     - 7.37 / 6.58
+   * - ff
+     - 1.98 V
+     - 1.52
+     - 1.65
+     - 1.5 V
+     - 2.86 / 2.94
+   * - sf
+     - 1.62 V
+     - 2.60
+     - 2.58
+     - 1.3 V
+     - 5.38 / 4.76
+   * - fs
+     - 1.62 V
+     - 2.72
+     - 2.78
+     - 1.3 V
+     - 6.00 / 5.62
+
+The specification holds access to 5 ns at 1.62 V and 15 ns at 1.3 V at ss.
+The access benches of the same run give the same ss figures (3.16 ns and
+7.37 ns at 0 C).
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from the ``signoff run signoff/bhars.toml`` of a
+whole ``.ci/run`` on a clean clone of revision 09bdd24, which gave SIGNOFF
+PASS. The worst value over the row's corners, temperatures and samples is
+given. "Extracted" means the whole macro with the drawn core extracted by Magic
+(capacitance only) in every bit group and the extracted cell in the other
+columns, the decoders, delay chain and controller as schematics. "Extracted
+cell" means a bench of one cell or column with the drawn cell extracted.
+"Model" means the Python model of ``bhars/model.py`` fed by block benches of
+the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 20 16 16
+
+   * - Parameter
+     - Limit
+     - Result
+     - Conditions
+     - Source
+   * - Read and write of the checkerboard, its inverse and an address walk
+     - 0 errors
+     - 0 errors
+     - every corner, both modes
+     - extracted
+   * - Half-selected cell flips, and rise of its low node
+     - 0, 25 %
+     - 0, 0.51 %
+     - every corner, both modes
+     - extracted
+   * - Clock to dout, full speed, 1.62 V
+     - 5 ns
+     - 3.16 ns
+     - ss, 0 and 85 C
+     - extracted
+   * - Clock to dout, low-voltage mode, 1.3 V
+     - 15 ns (goal 10 ns)
+     - 7.37 ns
+     - ss, 0 and 85 C
+     - extracted
+   * - Read static noise margin, 1.3 V, mean less 3 sigma of 30
+     - 120 mV
+     - 293.8 mV
+     - sf, 0 C (every corner, 0 and 85 C)
+     - extracted cell
+   * - Write margin, 1.3 V, mean less 3 sigma of 30
+     - 150 mV
+     - 307.2 mV
+     - ss, 0 C
+     - extracted cell
+   * - Array standby current, bitlines precharged
+     - 2 uA
+     - 0.019 uA
+     - ff, 85 C, 1.98 V
+     - extracted cell
+   * - Average power, 50 MHz of alternating reads and writes
+     - 500 uW
+     - 249 uW
+     - tt, 1.8 V
+     - extracted
+   * - Weakest cell's bitline split at SAE, full speed
+     - 200 mV
+     - 339.5 mV (pattern), 294.7 mV (model)
+     - sf
+     - extracted, model
+   * - Weakest cell's bitline split at SAE, low-voltage mode
+     - 200 mV
+     - 284.6 mV (pattern, ss), 299.6 mV (model, sf)
+     - every corner
+     - extracted, model
+   * - Model against the macro on access time, each mode
+     - 15 %
+     - 6.3 %
+     - fs, 0 C (every corner, 0 and 85 C)
+     - model
+   * - Read failure probability, 1.3 V (goal)
+     - 1e-9
+     - 5.6e-11
+     - ss, 0 and 85 C, 3 mismatch samples
+     - model
+   * - Cell area, bounding box
+     - reported
+     - 23.37 um2
+     - drawn cell
+     - layout
+
+The weakest cell reads with its mean read current less 3 sigma. The read
+failure figure takes the sense amplifier's offset sigma (13.7 to 15.9 mV)
+from 64 amplifiers and the read-current spread (sigma 3.8 to 5.5 uA on a mean
+of 33 to 36 uA) from 64 cells in one netlist, each its own mismatch draw. It
+varies by orders of magnitude between the three samples, because each sample
+draws its own chain delay, offset and current spread.
+
+Read margin beside a 6T-style cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 12T cell's read port discharges the bitline through a stack that the
+storage nodes do not see, so a read leaves the low node at ground. For
+comparison, the kit's OpenRAM dual-port cell (sky130_fd_bd_sram__openram_dp_cell)
+was run through the same read-margin bench, with its read port's word line
+high, at the same corners, temperatures and 30 mismatch samples. Its access
+transistor lifts the low node to about 0.11 V at tt, which takes half of the
+margin away.
+
+.. list-table:: Read static noise margin at 1.3 V, mean less 3 sigma of 30, mV
+   :header-rows: 1
+   :widths: 20 20 30 30
+
+   * - Corner
+     - Temperature
+     - BHARS 12T cell
+     - OpenRAM dual-port cell
+   * - tt
+     - 0 C
+     - 390.9
+     - 192.6
+   * - tt
+     - 85 C
+     - 401.7
+     - 189.9
+   * - ss
+     - 0 C
+     - 423.3
+     - 180.3
+   * - ss
+     - 85 C
+     - 432.7
+     - 189.4
+   * - ff
+     - 0 C
+     - 367.0
+     - 177.0
+   * - ff
+     - 85 C
+     - 371.2
+     - 151.8
+   * - sf
+     - 0 C
+     - 293.8
+     - 94.7
+   * - sf
+     - 85 C
+     - 310.4
+     - 80.4
+   * - fs
+     - 0 C
+     - 485.6
+     - 262.3
+   * - fs
+     - 85 C
+     - 481.7
+     - 269.2
+
+At sf the dual-port cell falls below the 120 mV that the specification asks
+of this macro.
+
+Plots
+-----
+
+The plots are drawn by ``make plots RUN=build/signoff/bhars`` from the folder
+of a signoff run (``scripts/datasheet_plots.py``). Those below come from the CI
+run of revision 09bdd24.
+
+.. figure:: butterfly.png
+
+   Read butterflies at tt, 0 C, 1.3 V, mismatch sample 1, with the largest
+   square in each lobe.
+
+.. figure:: write_trip.png
+
+   Write trip: the storage nodes against the level of WL and WWL, lowered
+   together, at ss, 1.3 V, 0 C.
+
+.. figure:: read_waveforms.png
+
+   A read at ss, 0 C, 1.62 V: clk, the word line, the sense pair, SAE and
+   dout.
+
+.. figure:: access_supply.png
+
+   Clock to dout at ss against supply. Only 1.3 V and 1.62 V were run.
+
+.. figure:: bhars_core.png
+
+   The drawn core: sixteen cells, precharge, write driver, mux leg and sense
+   amplifier.

@@ -51,15 +51,47 @@ bit group and the extracted cell in the other columns.
 
 ![Drawn core: sixteen cells, periphery and sense amplifier](doc/bhars_core.png)
 
+## Model
+
+`bhars/model.py` predicts the read access as the sum of its terms: clk to
+wl_en, wl_en to the far end of the replica WL, the sense enable chain from
+there to SAE, the amplifier's regeneration and the SR latch and output buffer
+into 10 fF. The split at SAE is the charge the cell draws in the window from
+the far-end WL to SAE over the sensed node's capacitance, with the read current
+falling as the bitline falls, and both of the last two terms follow the log of
+the split. The bench `model` (`bhars/model_bench.py`, decks in
+`benches/model/`) simulates each term on its own block at the corner, with the
+drawn core extracted and the array's loads on every line, then the access of
+the whole macro, in both modes, and prints the model's error and the weakest
+cell's split at SAE (mean read current less 3 sigma). The bench `model_fail`
+runs under mismatch samples and takes the amplifier's offset sigma from 64
+amplifiers and the read-current spread from 64 cells in one netlist, each its
+own draw, for the probability that a read resolves the wrong way.
+
+## Controller logic and flow
+
+`rtl/tb/bhars_ctrl_tb.sv` checks the controller against a model of its
+sequencing in Icarus, on the RTL and on the gate netlist, over 20,000 random
+cycles for each of three seeds (reads, writes, idle cycles, speed changes and
+resets), with the replica WL and WWL returns delayed by a seeded 0.2 to 4 ns.
+At every event it checks the four orders of the array, the input latches'
+windows and the read flag. `rtl/tb/bhars_ctrl_reset_tb.sv` counts unknown
+outputs after reset from every power-up state of the 13 latch bits.
+`make logic` runs both. `scripts/flow.sh` (`make flow`) takes the controller
+through the kit's stock OpenROAD flow on sky130hd to a routed design, at the
+slow and fast corners with a 5 % derate, and times it with OpenSTA.
+
 ## Results
 
 Every figure below comes from one run: `signoff run signoff/bhars.toml` in a
-whole `.ci/run` on a clean clone of revision afe793b (2026-12-25). "Extracted" means that the run simulated the drawn core
+whole `.ci/run` on a clean clone of revision 09bdd24 (2026-12-25). "Extracted" means that the run simulated the drawn core
 extracted by Magic (capacitance only) in each bit group and the extracted cell
 in every other column, with the decoders, delay chain and controller as
 schematics; "extracted cell" means a bench of one cell or column with the
 drawn cell extracted. The worst value over the run's corners, temperatures and
-samples is given. Rows not met or not built yet stand in `signoff/pending`.
+samples is given. The run gave SIGNOFF PASS, so `signoff/pending` holds no row of
+the specification; its one row is the project's own budget of CI's CPU-minutes,
+which that run missed (402 against 240).
 
 | Row | Limit | Result | Netlist | Bench and corners |
 |---|---|---|---|---|
@@ -72,12 +104,20 @@ samples is given. Rows not met or not built yet stand in `signoff/pending`.
 | weakest-cell split at SAE, low-voltage mode (own check) | 200 mV | 284.6 mV (ss) | extracted | pattern_low, each corner |
 | access_1v62, ss, 0 and 85 C | 5 ns | 3.16 ns (0 C) | extracted | access, ss |
 | access_1v3, ss, 1.3 V, 0 and 85 C | 15 ns (stretch 10) | 7.37 ns (0 C) | extracted | access_low, ss |
-| rsnm, 1.3 V, mean - 3 sigma of 30 | 120 mV | 293.9 mV (sf, 0 C) | extracted cell | rsnm, every corner, 0 and 85 C |
+| rsnm, 1.3 V, mean - 3 sigma of 30 | 120 mV | 293.8 mV (sf, 0 C) | extracted cell | rsnm, every corner, 0 and 85 C |
 | write_margin, ss, 1.3 V, 0 C, mean - 3 sigma of 30 | 150 mV | 307.2 mV | extracted cell | wm, ss |
 | standby_leakage, ff, 85 C, 1.98 V | 2 uA | 0.019 uA | extracted cell | leakage, ff |
 | power, tt, 50 MHz | 500 uW | 249 uW | extracted | power, tt |
 | cell_area (reported) | none | 23.37 um2 (bounding box) | drawn cell | LVS of bhars_cell |
 | walk_tt: seven-address walk errors | 0 | 0 | extracted | walk, tt |
+| model_agreement: model against the macro's access, full speed | 15 % | 6.3 % (fs, 0 C) | extracted | model, every corner, 0 and 85 C |
+| model_agreement_low: the same, low-voltage mode | 15 % | 6.3 % (fs, 0 C) | extracted | model, every corner, 0 and 85 C |
+| model_split, model_split_low: model's weakest-cell split at SAE (own rows) | 200 mV | 294.7 mV, 299.6 mV (sf, 0 C) | extracted | model, every corner, 0 and 85 C |
+| split_fs_hot: the same alone, full speed (own row) | 200 mV | 314.5 mV | extracted | split, fs, 85 C |
+| read_fail (stretch): model's read-failure probability, 1.3 V | 1e-9 | 5.6e-11 (0 C, sample 1) | extracted | model_fail, ss, 0 and 85 C, 3 samples |
+| rsnm_openram_dp (reported): kit's OpenRAM dual-port cell, same bench | none | 80.4 mV (sf, 85 C) | schematic | rsnm_dp, every corner, 0 and 85 C |
+| logic_bench, logic_reset: failures, unknown outputs | 0, 0 | 0, 0 | RTL and gate netlist | logic, Icarus |
+| flow_route, flow_setup, flow_hold, flow_derate | 0, 0 ns, 0 ns, 5 % | 0, 1.396 ns, 0.253 ns, 5 % | routed controller | flow, slow and fast |
 
 The weakest split at ss and 1.3 V was 190.8 mV on the extracted core with a
 standard PMOS mux leg, which stops passing the falling bitline near 0.8 V
@@ -112,7 +152,25 @@ runs `signoff run` on every configuration in `signoff/`, `make picture`
 remakes `doc/bhars_core.png` from the drawn core, `make spread` remeasures
 the cell's read-current spread (`benches/read_spread.inc`), and
 `make crossings` runs each block's shortest bench at the crossings of the
-specification's ranges (`doc/crossings.rst`).
+specification's ranges (`doc/crossings.rst`). `make logic` runs the
+controller's benches in Icarus (about a minute) and `make flow` its run
+through the stock OpenROAD flow (about a minute). Outside CI, `make
+setup-hold` bisects the inputs' setup and hold times and measures their
+capacitance (`doc/setup_hold.csv`, `doc/pin_capacitance.csv`), and `make
+plots RUN=build/signoff/bhars` draws the datasheet's plots from a signoff
+run. The datasheet is `doc/datasheet.rst`.
+
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy
+of the project, and a short run of one row must fail on it.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| The column decoder ignores the column bits, so a write reaches all four words of the row | `column_decoder_ignores_column.patch` | walk_tt, the seven-address walk at tt |
+| The sense enable chain's MOS loads are drawn at 0.15 um instead of 1.5 um, so SAE fires early | `delay_chain_loads_minimum_length.patch` | split_fs_hot, the model's split at SAE at fs, 85 C |
+| The controller releases precharge while the replica WL is still high | `controller_precharge_before_wl_falls.patch` | logic_bench, the controller's self-checking bench |
+| BL and BLB crossed at the drawn core's mux leg | `core_layout_crossed_bitlines.patch` | LVS of `signoff/bhars_core.toml` |
 
 ## Rows that do not apply
 
