@@ -159,6 +159,17 @@ Latch loop cut by the timer
    without a message. The SDC now names that arc, found from net en_q on the
    precharge gate, and stops if the pin is not found.
 
+Port slews over the limit in the low-voltage timing (open)
+   The flow repairs at the slow and fast full-speed corners only. Timed
+   afterwards on the ss, -40 C, 1.28 V library at the 40 ns period
+   (``timing_low.log`` of the flow bench, CI run of revision 09bdd24), pre_n
+   and wl_en leave their output buffers in 2.00 ns and 1.56 ns against the
+   1.5 ns that the SDC scales from the period, while the slacks stay at
+   0.84 ns setup and 2.45 ns hold. No row judges these slews, and nothing was
+   changed for them. The pattern_low benches drive the array from the
+   controller as yosys maps it, in the kit's cell transistors, without the
+   flow's port buffers, so they do not see these edges.
+
 Column decoder
 --------------
 

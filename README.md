@@ -90,8 +90,9 @@ in every other column, with the decoders, delay chain and controller as
 schematics; "extracted cell" means a bench of one cell or column with the
 drawn cell extracted. The worst value over the run's corners, temperatures and
 samples is given. The run gave SIGNOFF PASS, so `signoff/pending` holds no row of
-the specification; its one row is the project's own budget of CI's CPU-minutes,
-which that run missed (402 against 240).
+the specification. It holds two items of the project's own: the budget of CI's
+CPU-minutes, which that run missed (402 against 240), and two controller
+outputs whose slews exceed the SDC's limit in the flow's low-voltage timing.
 
 | Row | Limit | Result | Netlist | Bench and corners |
 |---|---|---|---|---|
