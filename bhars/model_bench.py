@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 from bhars import model
+from bhars.figures import figures as log_figures
 from bhars.pattern import read_spread
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -31,8 +32,6 @@ REGENERATION_SPLITS = (0.1, 0.5)
 
 # Bitline drops at which the cell's read charge is measured, V, as in cell.sp
 READ_DROPS = (0.1, 0.6)
-
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s|$)")
 
 
 class BenchError(Exception):
@@ -96,12 +95,7 @@ def run_deck(name, folder, deck, setup):
         for line in text.splitlines():
             if marker in line and "measure" not in line.lower():
                 raise BenchError(f"{name}: '{line.strip()}' in {folder / 'run.log'}")
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+    return log_figures(text)
 
 
 def need(figures, name, where):
@@ -126,9 +120,10 @@ def split_terms(label, folder, setup, vsup):
     return front, window, current, abs(need(cell, "bitline_ff", "cell")) * 1e-15
 
 
-def mode_setup(mode, common):
-    suffix, supply_name, speed, period, stimulus = MODES[mode]
-    vsup = float(environment(supply_name))
+def mode_setup(mode, common, supply_name=None):
+    """Supply and parameters of a mode, at its own supply unless another is named."""
+    suffix, mode_supply, speed, period, stimulus = MODES[mode]
+    vsup = float(environment(supply_name or mode_supply))
     return vsup, common + [f".param vsup={vsup} spd={speed} period={period}"]
 
 
@@ -225,12 +220,17 @@ def offset_instances(vsup, splits, probe_time):
     for index in range(1, AMPLIFIERS + 1):
         group = (index - 1) // 8 + 1
         if (index - 1) % 8 == 0:
+            # SAE buffer of a group: a 1/0.5 um inverter that the 500 ohm source drives, then the
+            # delay chain's own SAE driver, 4/2 um as xdp and xdn in bhars_delay, here with eight
+            # amplifiers on it against four in the macro
             lines += [
                 f"xbp{group} sae_mid{group} sae_in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
                 f"xbn{group} sae_mid{group} sae_in 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58",
                 f"xdp{group} sae{group} sae_mid{group} vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
                 f"xdn{group} sae{group} sae_mid{group} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
             ]
+        # Sense pair set through 20 kohm onto 20 fF, slow beside the regeneration, and the
+        # amplifier's output into the 10 fF dout load of the specification
         lines += [
             f"rs{index} sbl_level sbl{index} 20k",
             f"rsb{index} sblb_level sblb{index} 20k",
@@ -290,11 +290,10 @@ def offsets(text, splits):
     if len(blocks) != len(splits):
         raise BenchError(f"offset runs: {len(blocks)} of {len(splits)} ended")
     for block in blocks:
-        figures = dict((match.group(1), float(match.group(2)))
-                       for match in map(FIGURE.match, block.splitlines()) if match)
+        found = log_figures(block)
         for index in range(1, AMPLIFIERS + 1):
-            left = need(figures, f"left{index}", "offset run")
-            right = need(figures, f"right{index}", "offset run")
+            left = need(found, f"left{index}", "offset run")
+            right = need(found, f"right{index}", "offset run")
             wins[index - 1] += left < right
     top = splits[-1]
     return [top - count * OFFSET_STEP + OFFSET_STEP / 2 for count in wins], wins
@@ -302,9 +301,9 @@ def offsets(text, splits):
 
 def read_fail(base, common):
     """Read-failure probability of one sample at the corner's supply in the low-voltage mode."""
-    vsup = float(environment("SIGNOFF_VDD"))
+    # The sampled row sets the corner's vdd to the low-voltage supply itself
+    vsup, setup = mode_setup("low", common, "SIGNOFF_VDD")
     folder = base / "fail"
-    setup = common + [f".param vsup={vsup} spd=0 period=40e-9"]
     _, window, current, capacitance = split_terms("", folder, setup, vsup)
 
     count = round(OFFSET_RANGE / OFFSET_STEP)

@@ -21,6 +21,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from bhars import snm  # noqa: E402
+from bhars.figures import figures as log_figures  # noqa: E402
 
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 TEMPERATURES = [0.0, 85.0]
@@ -28,7 +29,6 @@ WIDTH_INCHES = 6.4
 DPI = 100
 SIZE_LIMIT = 100_000
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s|$)")
 SETTING = re.compile(r"_([A-Za-z]\w*?)_([-+]?[0-9.]+)$")
 
 
@@ -44,12 +44,7 @@ def need_file(path):
 
 def figures_in(path):
     """Every "name = number" line of a log, the last value of each name."""
-    figures = {}
-    for line in need_file(path).read_text(errors="replace").splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+    return log_figures(need_file(path).read_text(errors="replace"))
 
 
 def figure(path, name):
