@@ -103,4 +103,12 @@ cwwl3 wwl3 vss 50f
 
 * precharge line, 63 um across the schematic columns
 cpre pre_n vss 9.4f
+
+* sense enable and column selects along the periphery row, four bit groups of
+* 20.96 um, 84 um at 0.15 fF/um; the drawn cores carry their own
+csae sae vss 12.6f
+ccol_n0 col_n0 vss 12.6f
+ccol_n1 col_n1 vss 12.6f
+ccol_n2 col_n2 vss 12.6f
+ccol_n3 col_n3 vss 12.6f
 .ends

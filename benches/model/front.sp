@@ -113,6 +113,11 @@ cwwl1 wwl1 0 50f
 cwwl2 wwl2 0 50f
 cwwl3 wwl3 0 50f
 cpre pre_n 0 9.4f
+csae sae 0 12.6f
+ccol_n0 col_n0 0 12.6f
+ccol_n1 col_n1 0 12.6f
+ccol_n2 col_n2 0 12.6f
+ccol_n3 col_n3 0 12.6f
 csbl0 sbl0 0 3.3f
 csblb0 sblb0 0 3.3f
 csbl1 sbl1 0 3.3f

@@ -42,6 +42,7 @@ cdout0 dout0 0 10f
 cdout1 dout1 0 10f
 cdout2 dout2 0 10f
 cdout3 dout3 0 10f
+csae sae 0 12.6f
 csbl0 sbl0 0 3.3f
 csblb0 sblb0 0 3.3f
 csbl1 sbl1 0 3.3f
