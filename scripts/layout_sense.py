@@ -18,6 +18,10 @@ TOP_PINS = ("sbl", "sblb", "vdd", "vss")
 # others on one side only. A track of sae reaches as far right of the axis as left of it,
 # so both halves see the same coupling to it. The latch's own nets run on met3 over the
 # middle of the rows, which keeps their tracks short; left mirrors right about the axis.
+# Above its lowest channel sae climbs on two met3 risers, one each side of the axis, so
+# that its upper track crosses no sbl trunk. sbl and sblb, and the two halves of a split
+# pair, share one level where each keeps to its own side of the axis, so a track beside
+# that level lies as near to one as to the other.
 LEFT_TRUNKS = ("sae", "vdd", "vss", "sbl")
 RIGHT_TRUNKS = ("dout", "vdd", "vss", "sblb")
 MIDDLE_TRUNKS = ("q", "outl", "dil", "tail", "dir", "outr", "qb")
@@ -27,7 +31,9 @@ MIDDLE_PITCH = 1.0
 MIDDLE_WIDTH = 0.3
 MIRROR = {"dil": "dir", "outl": "outr", "q": "qb", "sbl": "sblb"}
 MIRROR.update({right: left for left, right in MIRROR.items()})
-CENTRED_TRACKS = ("sae",)
+CENTRED_TRACKS = ("sae", "tail")
+RISERS = {"sae": 4.0}      # offset from the axis, outside the middle trunks
+SHARED_LEVELS = (("sbl", "sblb"),)
 RAILS = ("vdd", "vss")
 TRACK_ORDER = ("vss", "vdd", "sae", "dout", "sbl", "q", "outl", "dil", "tail",
                "dir", "outr", "qb", "sblb", "sset", "sreset")
@@ -45,6 +51,7 @@ GATE_CLEARANCE = 0.5       # gate contact to the nearest track
 SD_CLEARANCE = 0.35        # diffusion edge to the nearest track
 ENDCAP = 0.15
 MARGIN = 0.3
+ROW_MARGIN = 0.755         # inner trunk to the widest row; holds the core at 18.74 um
 
 
 @dataclass
@@ -214,7 +221,7 @@ def draw_row(cell, row, x0, y, shared):
 
 def row_width(row):
     end = place_columns(row, 0.0)[-1][2]
-    return snap(end + (TAP_GAP + TAP_WIDTH) * 2 if row.tap else end)
+    return snap(end + TAP_GAP + TAP_WIDTH if row.tap else end)
 
 
 def row_left(row, axis):
@@ -242,13 +249,18 @@ def stack(up, down):
 
     A drop from the row below must end under any drop of another net from the row
     above that it would touch, so those pairs set the order. Where the order has a
-    cycle, the net in it with the most such pairs gets one track for each row.
+    cycle, the net in it with the most such pairs gets one track for each row, and so
+    does its partner. Return the levels, each a list of (net, sides), empty for a
+    level left free.
     """
-    order = {net: TRACK_ORDER.index(net) for net in {*up.values(), *down.values()}}
     split = set()
 
     def track(net, side):
-        return (net, side) if net in split else (net, "both")
+        node = (net, side) if net in split else (net, "both")
+        return joint_level(node, up, down)
+
+    def rank(name):
+        return min(TRACK_ORDER.index(net) for net in name.split("|"))
 
     while True:
         nodes = {track(net, "up") for net in up.values()} | {track(net, "down") for net in down.values()}
@@ -266,7 +278,7 @@ def stack(up, down):
         while ready:
             partner = MIRROR.get(levels[-1][0]) if levels else None
             matches = [node for node in ready if node[0] == partner]
-            node = matches[0] if matches else min(ready, key=lambda item: (order[item[0]], item[1]))
+            node = matches[0] if matches else min(ready, key=lambda item: (rank(item[0]), item[1]))
             ready.remove(node)
             levels.append(node)
             for target in after[node]:
@@ -276,8 +288,8 @@ def stack(up, down):
         if len(levels) == len(nodes):
             break
 
-        # split the busiest net left in a cycle
-        stuck = [node for node in nodes if waiting[node] and node[1] == "both"]
+        # split the busiest net left in a cycle, and its partner with it
+        stuck = [node for node in nodes if waiting[node] and node[1] == "both" and "|" not in node[0]]
         if not stuck:
             raise ValueError("channel order has a cycle")
         weight = Counter()
@@ -286,9 +298,11 @@ def stack(up, down):
                 if waiting[target] and waiting.get(node, 0):
                     weight[node[0]] += 1
                     weight[target[0]] += 1
-        split.add(max(stuck, key=lambda node: (weight[node[0]], -order[node[0]]))[0])
+        busiest = max(stuck, key=lambda node: (weight[node[0]], -rank(node[0])))[0]
+        split.update({busiest, MIRROR.get(busiest, busiest)})
 
-    # move each centred net and rail to a level where its neighbours mirror each other or are unmatched
+    # move each rail to a level where its neighbours mirror each other or are unmatched, and each
+    # centred net to one where the nearest matched nets on both sides are partners
     for node in [node for node in levels if node[0] in (*CENTRED_TRACKS, *RAILS)]:
         rest = [item for item in levels if item != node]
         options = []
@@ -297,15 +311,61 @@ def stack(up, down):
             index = {item: i for i, item in enumerate(trial)}
             if any(index[source] > index[target] for source, targets in after.items() for target in targets):
                 continue
-            below = trial[position - 1][0] if position else None
-            above = trial[position + 1][0] if position + 1 < len(trial) else None
-            lopsided = (below in MIRROR or above in MIRROR) and MIRROR.get(below) != above
-            options.append((lopsided, abs(position - levels.index(node)), trial))
+            far = node[0] in CENTRED_TRACKS
+            options.append((lopsided(trial, position, far), abs(position - levels.index(node)), trial))
         levels = min(options, key=lambda option: option[:2])[2]
 
+    # leave a level empty between a rail and the one net of a pair that it still lies beside
+    for node in [node for node in levels if node[0] in RAILS]:
+        position = levels.index(node)
+        if lopsided(levels, position, False):
+            beside = position + 1 if position + 1 < len(levels) and levels[position + 1][0] in MIRROR else position
+            levels.insert(beside, ("", "both"))
+
     sides = {"both": {"up", "down"}, "up": {"up"}, "down": {"down"}}
-    return [(net, {side for side in sides[kind] if (side == "up" and net in up.values())
-                   or (side == "down" and net in down.values())}) for net, kind in levels]
+    return [[(net, {side for side in sides[kind] if (side == "up" and net in up.values())
+                    or (side == "down" and net in down.values())}) for net in name.split("|") if net]
+            for name, kind in levels]
+
+
+def home(net):
+    """Return the side of the axis that holds a net's trunk: -1 left, 1 right, 0 both or the axis."""
+    if net in MIDDLE_TRUNKS:
+        offset = MIDDLE_TRUNKS.index(net) - (len(MIDDLE_TRUNKS) - 1) / 2
+        return (offset > 0) - (offset < 0)
+    return (net in RIGHT_TRUNKS) - (net in LEFT_TRUNKS)
+
+
+def joint_level(node, up, down):
+    """Return the level that a track shares with its partner's, or the track itself.
+
+    The halves of a split pair, and the pairs in SHARED_LEVELS, share a level where each
+    one's drops lie on its own trunk's side of the axis, clear of the other's.
+    """
+    net, kind = node
+    pair = tuple(sorted((net, MIRROR.get(net, net)), key=home))
+    if (kind == "both" and pair not in SHARED_LEVELS) or not home(pair[0]) < 0 < home(pair[1]):
+        return node
+    xs = [[x for side, drops in (("up", up), ("down", down)) if kind in (side, "both")
+           for x, name in drops.items() if name == member] for member in pair]
+    if all(xs) and max(xs[0]) < -0.25 and min(xs[1]) > 0.25:
+        return ("|".join(pair), kind)
+    return node
+
+
+def lopsided(levels, position, far):
+    """Return whether the matched nets beside a level are not partners at equal distance.
+
+    Only the next level on each side counts, unless far is set, when the nearest matched
+    net on each side counts, past any unmatched levels between.
+    """
+    reach = len(levels) if far else 1
+    below = [(position - i, net) for i, (net, _) in enumerate(levels) if 0 < position - i <= reach and net in MIRROR]
+    above = [(i - position, net) for i, (net, _) in enumerate(levels) if 0 < i - position <= reach and net in MIRROR]
+    below, above = min(below, default=None), min(above, default=None)
+    if below is None or above is None:
+        return below != above
+    return MIRROR[below[1]] != above[1] or below[0] != above[0]
 
 
 def draw_sense(lib):
@@ -332,7 +392,7 @@ def draw_sense(lib):
         draw_row(gdstk.Cell("probe"), row, row_left(row, 0.0), 0.0, shared)
     channels = [stack(rows[index - 1].up if index else {}, rows[index].down if index < len(rows) else {})
                 for index in range(len(rows) + 1)]
-    uses = Counter(net for levels in channels for net, _ in levels)
+    uses = Counter(net for levels in channels for level in levels for net, _ in level)
     trunks = {net for net in uses if uses[net] > 1 or net in PORTS}
     left = [net for net in LEFT_TRUNKS if net in trunks]
     right = [net for net in RIGHT_TRUNKS if net in trunks]
@@ -346,7 +406,7 @@ def draw_sense(lib):
         trunk_x[net] = [snap(position + TRUNK_WIDTH / 2)]
         position += TRUNK_PITCH + TRUNK_GAP.get(net, 0.0)
     inner_left = position
-    axis = snap(inner_left + MARGIN + half)
+    axis = snap(inner_left + ROW_MARGIN + half)
     position = snap(2 * axis - inner_left + TRUNK_PITCH - TRUNK_WIDTH / 2)
     for net in reversed(right):
         position += TRUNK_GAP.get(net, 0.0)
@@ -360,7 +420,8 @@ def draw_sense(lib):
     tracks = []
     y = 0.6
     for index, levels in enumerate(channels):
-        level_y = {(net, side): snap(y + TRACK_PITCH * i) for i, (net, sides) in enumerate(levels) for side in sorted(sides)}
+        level_y = {(net, side): snap(y + TRACK_PITCH * i)
+                   for i, level in enumerate(levels) for net, sides in level for side in sorted(sides)}
         drops = []
         if index:
             below = rows[index - 1]
@@ -398,19 +459,41 @@ def draw_sense(lib):
 
     # met2 tracks out to their trunks; a matched net's track also covers the mirror image of its
     # partner's, and a centred net's track the mirror image of its own
-    spans, reach, drops_reach = {}, {}, {}
+    spans, reach, drops_reach, climbs, stacked = {}, {}, {}, {}, {}
+    for channel, net, level, xs in tracks:
+        if net in RISERS:
+            low, high = climbs.get(net, (level, level))
+            climbs[net] = (min(low, level), max(high, level))
     for channel, net, level, xs in tracks:
         edge = drops_reach.get(channel[0], (min(xs), max(xs)))
         drops_reach[channel[0]] = (min(edge[0], *xs), max(edge[1], *xs))
-        for x in trunk_x.get(net, []):
-            (via2 if net in middle else via1)(cell, x, level)
+        ends = [(x, True) for x in trunk_x.get(net, []) if net not in climbs or level == climbs[net][0]]
+        if net in climbs:
+            ends += [(snap(axis + side * RISERS[net]), False) for side in (-1, 1)]
+        for x, trunk in ends:
+            if net in middle or not trunk:
+                via2(cell, x, level)
+                stacked.setdefault(x, []).append(level)
+            else:
+                via1(cell, x, level)
             for near in xs:
                 if abs(near - x) < 0.6:
                     rect(cell, "met2", min(near, x), level - 0.16, max(near, x), level + 0.16)
             xs.append(x)
-            low, high = spans.get(net, (level, level))
-            spans[net] = (min(low, level), max(high, level))
+            if trunk:
+                low, high = spans.get(net, (level, level))
+                spans[net] = (min(low, level), max(high, level))
         reach[(channel, net)] = (min(xs), max(xs))
+
+    # join met3 vias on neighbouring levels of one trunk, whose pads would leave a notch
+    for x, levels in stacked.items():
+        levels.sort()
+        for low, high in zip(levels, levels[1:]):
+            if high - low < 2 * TRACK_PITCH:
+                rect(cell, "met2", x - 0.185, low, x + 0.185, high)
+                layer(cell, MET3, x - 0.2, low, x + 0.2, high)
+
+    by_level = {}
     for channel, net, level, xs in tracks:
         low, high = reach[(channel, net)]
         partner = MIRROR.get(net, net if net in CENTRED_TRACKS else None)
@@ -422,6 +505,14 @@ def draw_sense(lib):
                 other_low, other_high = max(other_low, edge_low - 0.3), min(other_high, edge_high + 0.3)
             low, high = min(low, snap(2 * axis - other_high)), max(high, snap(2 * axis - other_low))
         rect(cell, "met2", low, level - TRACK_WIDTH / 2, high, level + TRACK_WIDTH / 2)
+        by_level.setdefault(level, []).append((low, high, net))
+
+    # check that nets sharing a level stay clear of each other's vias
+    for level, placed in by_level.items():
+        placed.sort()
+        for (_, high, net), (low, _, other) in zip(placed, placed[1:]):
+            if low - high < 0.41:
+                raise ValueError(f"{net} and {other} meet on the track at y = {level}")
 
     # met1 trunks and port labels
     pins = {}
@@ -443,6 +534,12 @@ def draw_sense(lib):
         elif net in PORTS:
             pins[net] = ("met1", x, 0.25)
             port(cell, net, "met1", x, 0.25)
+
+    # met3 risers
+    for net, (low, high) in climbs.items():
+        for side in (-1, 1):
+            x = axis + side * RISERS[net]
+            layer(cell, MET3, x - MIDDLE_WIDTH / 2, low - 0.2, x + MIDDLE_WIDTH / 2, high + 0.2)
 
     # nwell over the pfet rows, boundary
     pfets = [row for row in rows if row.kind == "p"]
