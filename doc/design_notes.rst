@@ -114,6 +114,62 @@ Read-current cells lost their state at 85 C
    the solver. The cells now take ``.nodeset``, and at 85 C they read
    32.9 uA with a sigma of 4.2 uA on one sample run outside CI.
 
+Read failure taken from a Gaussian read current
+   The first read-failure figure was Q of the mean split over the root sum of
+   the amplifier's offset sigma and the split's spread, with the spread from
+   64 cells of one mismatch sample. With 14.7 mV of offset against 121 mV of
+   split spread, that is close to Q(mu_I / sigma_I), the Gaussian chance that a
+   cell's read current reaches zero, and it moved between 1.2e-18 and 5.6e-11
+   over the three samples. The kit draws mismatch inside its model
+   subcircuits and ignores an instance's ``delvto``, so the shifts now stand as
+   DC sources in series with the gates of the eight devices that decide a read
+   (the selected cell's read access and read driver, the amplifier's input pair
+   and both latch pairs), in units of each device's sigma from the kit's
+   mismatch formula for its drawn fingers, on the extracted core with the
+   kit's mismatch off. ``bhars/fail_bench.py`` searches for the most probable
+   failure point of a read of 0 and of 1 and checks it by importance sampling.
+
+Two shift sources on one word line
+   The first shifted core put the read access of both data values behind its
+   own source on wl15 in one subcircuit, and KLU stopped with "Timestep too
+   small" at the initial time point. Each data value now has its own
+   subcircuit (``bhars_core_read0`` and ``bhars_core_read1``), with one source
+   on each gate.
+
+Shift parameters taken for node names
+   A shift parameter named as its device's new gate node was substituted into
+   the node name by ngspice, so the gate joined a node named by the number.
+   Parameters are now ``shift_<device>`` and nodes ``gate_<device>``.
+
+Operating point of the read-failure runs
+   With every bitline held by ``.ic`` and pre_n high, the transient's operating
+   point of eight cores needed dynamic gmin stepping and took 26 s of a 44 s
+   run, while the transient took 11 s. The cores now sit at rest with pre_n
+   low, which ties the bitlines, and pre_n rises 0.2 ns before wl_en. One
+   operating point of a group that reads 0 and 1 unshifted (about 3 s) is
+   written with ``wrnodev``, and every later run takes it as ``.nodeset``,
+   renamed onto each group and core, so its operating point takes about 4 s.
+
+Failure margin flat away from the boundary
+   The first margin was the latch's swing the right way 2 ns after SAE, less
+   half the supply. It moved only within a fraction of a sigma of the failure
+   boundary, and the search's gradient steps ran off along the p latch to
+   10 sigma without the margin changing. The margin is now the time by which a
+   read beats the 2 ns, in units of the latch's 0.2 ns regeneration time
+   constant, which follows the log of the amplifier's input less its offset.
+
+Full HL-RF steps past the most probable point
+   At ss, 1.3 V, 0 C, the first HL-RF step moved a read of 0 from a crossing
+   at 12.7 sigma to one at 9.6 sigma, but the next two went to 10.3 and
+   9.9 sigma, and a read of 1 from 8.84 to 10.5 and 9.9 (a run of
+   ``bhars/fail_bench.py`` outside CI, 18 simulations, 11 minutes). The margin
+   bends, so steps after the first now go half way to the HL-RF point, and the
+   search keeps the smallest crossing it found.
+
+Importance-sampling draws in one netlist
+   The same run put its 24 importance-sampling draws into one netlist, which
+   held 6.4 GB. Reads now go at most nine to a simulation, about 2.5 GB.
+
 Controller
 ----------
 

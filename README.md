@@ -64,9 +64,15 @@ the split. The bench `model` (`bhars/model_bench.py`, decks in
 drawn core extracted and the array's loads on every line, then the access of
 the whole macro, in both modes, and prints the model's error and the weakest
 cell's split at SAE (mean read current less 3 sigma). The bench `model_fail`
-runs under mismatch samples and takes the amplifier's offset sigma from 64
-amplifiers and the read-current spread from 64 cells in one netlist, each its
-own draw, for the probability that a read resolves the wrong way.
+(`bhars/fail_bench.py`, `bhars/failure.py`) gives the probability that a read
+resolves the wrong way. It shifts the thresholds of the eight devices that
+decide a read (the selected cell's read access and read driver, the
+amplifier's input pair and both latch pairs) by DC sources in series with
+their gates, in units of each device's sigma from the kit's mismatch formula,
+on the extracted core with the kit's own mismatch switched off. It searches
+for the most probable failure point of a read of 0 and of a read of 1, gives
+P = Q(beta) there, and checks it by importance sampling around the weaker
+point.
 
 ## Controller logic and flow
 
