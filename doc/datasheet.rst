@@ -114,9 +114,12 @@ Modes
      - The sense enable chain runs with its speed legs off, so the bitline has
        more time to split at the lower read current.
 
-To change mode, hold en low for a whole cycle, change speed while the macro is
-idle, and move the supply only after that. The latches take speed at the next
-rising edge of clk.
+To change mode, hold en low for a whole cycle and keep it low until the change
+is complete. Going to full speed, raise the supply into 1.62 to 1.98 V first
+and then set speed to 1. Going to the low-voltage mode, set speed to 0 first
+and then lower the supply. The latches take speed at the next rising edge of
+clk, so give that edge before the supply moves down. In this order the macro
+never runs at speed 1 below 1.62 V, where its sense timing is not specified.
 
 Timing
 ------
