@@ -216,3 +216,86 @@ stands in ``signoff/pending``.
      - ``tests/test_snm.py``: two lifted curves with a square worked out in
        closed form (13/55 V, 236.36 mV) in both orders, and the same curves stopping short of the
        supply, which must fail; the rsnm_openram_dp row runs the dual-port cell
+
+Review of the drawn core, the model and the datasheet
+-----------------------------------------------------
+
+A fourth review read the drawn core, the model and the datasheet and ran the
+README's commands and nine whole-macro runs on a fresh clone. It found no
+function fault, but found W1 to W9, figures that rested on less than they
+claimed. W2 and W5 concern the routed controller and go with the whole macro's
+layout, and stand in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - W1_CASE
+     - a figure set by the time step
+     - W1_FIX
+     - W1_RUN
+   * - W3
+     - read_fail was P = Q(S / sqrt(sigma_off^2 + (S sigma_I / mu_I)^2)),
+       close to Q(mu_I / sigma_I), the Gaussian chance that a cell's read
+       current reaches zero, from 64 cells of one sample (1.2e-18 to 5.6e-11
+       over the samples).
+     - optimistic figure (stretch)
+     - Threshold shifts as DC sources in series with the gates of the eight
+       devices that decide a read, in units of each device's sigma from the
+       kit's formula, on the extracted core with the kit's mismatch off. The
+       most probable failure point of a read of 0 and of 1 is searched (ray
+       scans and HL-RF steps), P = Q(beta), checked by importance sampling
+       with 16 draws, and the larger of Q(beta) and the sampling's 95 % bound
+       is quoted per bit per read.
+     - model_fail at ss, 0 and 85 C (read_fail) and at fs, 0 C (read_fail_fs);
+       ``tests/test_failure.py``: a curved, saturating limit state with a
+       known beta found from both sides, and a read that never fails, which
+       must fail the search
+   * - W4
+     - W4_CASE
+     - a row checks the wrong thing
+     - W4_FIX
+     - W4_RUN
+   * - W6
+     - The offset came from the schematic amplifier, while the drawn one
+       coupled sae into sbl with 0.468 fF and into sblb with 0.230 fF, about
+       8 mV of systematic offset toward reading 1, which read_failure() never
+       used.
+     - a row checks the wrong thing
+     - The sae route is even over the sense pair: sae climbs on two met3
+       risers either side of the axis and sbl and sblb share one routing
+       level, giving 0.316 and 0.312 fF. The failure estimate runs on the
+       extracted core for both data values, so the drawn amplifier's
+       systematic offset is part of its limit state.
+     - the extraction of ``signoff run signoff/bhars_core.toml``; model_fail
+       (beta of a read of 0 and of 1)
+   * - W7
+     - The macro schematic had no wire load on sae or col_n0 to col_n3, and
+       the precharge was sized for a 20 fF sensed node that measures 36 to
+       44 fF.
+     - optimistic by tens of ps
+     - 12.6 fF on sae and on each col_n, 84 um along the periphery row; the
+       precharge's comment gives 2.7 ns to within 20 mV of the supply on 44 fF
+       at ss, 1.3 V, 0 C, with no size change.
+     - access, pattern and model at every corner
+   * - W8
+     - The datasheet's mode change set speed before the supply moved, so the
+       macro sat at speed 1 below 1.62 V on the way up.
+     - a user can leave the range
+     - Going up, the supply rises first and then speed goes to 1; going down,
+       speed goes to 0 first and then the supply falls.
+     - the datasheet, read, not a run
+   * - W9
+     - ``.ci/run`` sized its jobs by cores alone; two whole-macro runs beside
+       CI made the kernel kill eight pattern runs.
+     - CI fails when other runs share the machine
+     - Jobs are the smallest of the cores, six and the memory available at
+       the start over 3.5 GB; ``.ci/run`` prints them with each run's largest
+       process.
+     - ``.ci/run``'s own output
