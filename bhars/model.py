@@ -49,34 +49,89 @@ def split(current, window, capacitance):
 
 @dataclass(frozen=True)
 class ReadCurrent:
-    """Cell read current over the window at two bitline drops, straight between them."""
+    """Cell read current through the mux leg at several drops of the sensed node.
 
-    drop_a: float
-    current_a: float
-    drop_b: float
-    current_b: float
+    drops and currents are the sensed node's drop from the supply and the mean current
+    over the window that the leg passes with the node held there, straight between them.
+    sensed is the sensed node's capacitance with every leg off."""
+
+    drops: tuple
+    currents: tuple
+    sensed: float
 
     def __post_init__(self):
-        for name in ("current_a", "current_b"):
-            positive(name, getattr(self, name))
-        if not all(math.isfinite(value) and value >= 0 for value in (self.drop_a, self.drop_b)):
-            raise ModelError("bitline drops must be finite and not negative")
-        if self.drop_a == self.drop_b:
-            raise ModelError("the two bitline drops must differ")
+        if len(self.drops) != len(self.currents) or len(self.drops) < 2:
+            raise ModelError("the read current needs two or more drops, each with its current")
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in self.drops + self.currents):
+            raise ModelError("bitline drops and read currents must be finite numbers")
+        if min(self.drops) < 0:
+            raise ModelError("bitline drops must not be negative")
+        if len(set(self.drops)) != len(self.drops):
+            raise ModelError("the bitline drops must differ")
+        positive("current at the smallest drop", self.points[0][1])
+        positive("sensed node alone", self.sensed)
 
     @property
-    def slope(self):
-        return (self.current_b - self.current_a) / (self.drop_b - self.drop_a)
+    def points(self):
+        return sorted(zip(self.drops, self.currents))
 
     def at(self, drop):
-        return self.current_a + self.slope * (drop - self.drop_a)
+        """Current at a drop, straight between the nearest two points and along the end pieces beyond."""
+        points = self.points
+        index = 1
+        while index < len(points) - 1 and drop > points[index][0]:
+            index += 1
+        (drop_a, current_a), (drop_b, current_b) = points[index - 1], points[index]
+        return current_a + (current_b - current_a) * (drop - drop_a) / (drop_b - drop_a)
 
     def split(self, window, capacitance):
-        """Split s where the current at the mean drop s/2 discharges C in the window.
+        """Split s at the end of the window, the sensed node falling with the bitline and then alone.
 
-        s = I(s/2) t / C with I(d) = I_0 + g d, so s = I_0 t / C / (1 - g t / 2C)."""
-        droop = 1 - self.slope * positive("window", window) / positive("capacitance", capacitance) / 2
-        return positive("split", split(self.at(0.0), window, capacitance) / droop)
+        While the leg follows the bitline, both fall at I_1 / C, I_1 the current at the
+        smallest drop and C the bitline and sensed node together. Where the leg's current
+        I(d) falls below the sensed node's share I_1 C_s / C, the bitline runs ahead and the
+        sensed node falls alone, C_s dd/dt = I(d). On a straight piece
+        I(d) = I_k + g (d - d_k) that gives d = d_k + I_k / g (exp(g t / C_s) - 1)."""
+        window = positive("window", window)
+        capacitance = positive("capacitance", capacitance)
+        if self.sensed >= capacitance:
+            raise ModelError(f"the sensed node alone ({self.sensed!r} F) must be less than with the bitline ({capacitance!r} F)")
+        points = self.points
+        first = points[0][1]
+        share = first * self.sensed / capacitance
+
+        # find where the leg stops carrying the sensed node's share
+        start = None
+        for (drop_a, current_a), (drop_b, current_b) in zip(points, points[1:]):
+            if current_b < share:
+                start = drop_a + (drop_b - drop_a) * (current_a - share) / (current_a - current_b)
+                break
+        if start is None:
+            start = points[-1][0]
+        together = start * capacitance / first
+        if window <= together:
+            return first * window / capacitance
+
+        # sensed node alone along each straight piece
+        time = window - together
+        for (drop_a, current_a), (drop_b, current_b) in zip(points, points[1:]):
+            if drop_b <= start:
+                continue
+            slope = (current_b - current_a) / (drop_b - drop_a)
+            current = current_a + slope * (start - drop_a)
+            if slope == 0:
+                crossing = self.sensed * (drop_b - start) / current
+            elif current_b > 0:
+                crossing = self.sensed * math.log(current_b / current) / slope
+            else:
+                crossing = math.inf
+            if time < crossing:
+                if slope == 0:
+                    return start + current * time / self.sensed
+                return start + current / slope * math.expm1(slope * time / self.sensed)
+            time -= crossing
+            start = drop_b
+        raise ModelError(f"the split passes the largest measured drop, {points[-1][0]!r} V")
 
 
 def weakest_split(nominal_split, spread, sigmas=3.0):
@@ -93,7 +148,7 @@ class Path:
     clock: clk rising to wl_en. wordline: wl_en to the far-end replica WL.
     skew: far-end WL less far-end replica WL, which shifts the sense window.
     chain: far-end replica WL to SAE. current: the cell's read current.
-    capacitance: the sensed bitline node. regeneration: SAE to the amplifier's
+    capacitance: the sensed node and the bitline. regeneration: SAE to the amplifier's
     output, and output: that to dout through the SR latch and buffer, each a
     SplitDelay per data direction."""
 
@@ -127,8 +182,8 @@ class Path:
 
     @property
     def read_current(self):
-        """Mean current over the window, at half the split's drop."""
-        return self.current.at(self.split / 2)
+        """Mean current over the window while the leg follows the bitline."""
+        return self.current.points[0][1]
 
     def sense(self, direction):
         return self.regeneration[direction].time(self.split)
@@ -148,6 +203,16 @@ class Path:
 def error_pct(model, simulated):
     """Model against simulation, per cent of the simulated access."""
     return abs(positive("model access", model) - positive("simulated access", simulated)) / simulated * 100
+
+
+def split_error_pct(split, simulated):
+    """Model's split against the macro's in each read, per cent of the macro's, and the worse read."""
+    if not simulated:
+        raise ModelError("no simulated split to compare with")
+    errors = {read: abs(positive("model split", split) - positive(f"simulated split, {read}", value)) / value * 100
+              for read, value in simulated.items()}
+    read = max(sorted(errors), key=errors.get)
+    return read, errors[read]
 
 
 def normal_tail(z):

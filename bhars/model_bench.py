@@ -30,8 +30,10 @@ MODES = {
 # Splits at which the sense amplifier's regeneration is measured, V
 REGENERATION_SPLITS = (0.1, 0.5)
 
-# Bitline drops at which the cell's read charge is measured, V, as in cell.sp
-READ_DROPS = (0.1, 0.6)
+# Drops of the sensed node at which the cell's read charge is measured, fractions of the
+# supply: the smallest where the mux leg still follows the bitline, the largest past
+# where the leg stops passing current at every corner
+READ_DROPS = (0.06, 0.3, 0.5, 0.7)
 
 
 class BenchError(Exception):
@@ -111,13 +113,28 @@ def split_terms(label, folder, setup, vsup):
                      setup + states + [f".ic v(xr{column}.q)=0 v(xr{column}.qb)={vsup}"
                                        for column in (1, 2, 3, 5, 6, 7, 9, 10, 11, 13, 14, 15)])
     window = (need(front, "chain_ns", "front") - need(front, "skew_ns", "front")) * 1e-9
+    drops = [fraction * vsup for fraction in READ_DROPS]
+    cores = [f"xread_{index}" for index in range(1, len(drops) + 1)] + ["xsensed", "xalone"]
     cell = run_deck(f"{label}read charge and bitline", folder / "cell", "cell.sp",
                     setup + [f".param window={window:.4e} wl_edge={need(front, 'wl_edge_ns', 'front') * 1e-9:.4e}"]
-                    + [line.replace("xg0.", f"{core}.") for core in ("xread_a", "xread_b", "xsensed")
-                       for line in states[:16]])
-    current = model.ReadCurrent(READ_DROPS[0], need(cell, "read_a_fc", "cell") * 1e-15 / window,
-                                READ_DROPS[1], need(cell, "read_b_fc", "cell") * 1e-15 / window)
+                    + [f".param drop_{index}={drop:.4f}" for index, drop in enumerate(drops, 1)]
+                    + [line.replace("xg0.", f"{core}.") for core in cores for line in states[:16]])
+    current = model.ReadCurrent(
+        tuple(drops),
+        tuple(need(cell, f"read_{index}_fc", "cell") * 1e-15 / window for index in range(1, len(drops) + 1)),
+        abs(need(cell, "sensed_ff", "cell")) * 1e-15)
     return front, window, current, abs(need(cell, "bitline_ff", "cell")) * 1e-15
+
+
+def macro_splits(figures):
+    """The macro's split at SAE in each read, V; a read without one fails the bench."""
+    splits = {}
+    for read in ("rise", "fall"):
+        value = need(figures, f"split_{read}_mv", "macro")
+        if not isinstance(value, (int, float)) or not value > 0:
+            raise BenchError(f"macro: split_{read}_mv is {value!r}, not a split")
+        splits[read] = value * 1e-3
+    return splits
 
 
 def mode_setup(mode, common, supply_name=None):
@@ -179,13 +196,13 @@ def measure_mode(mode, base, common):
         output=output,
     )
     simulated = max(need(macro, "access_rise_ns", "macro"), need(macro, "access_fall_ns", "macro")) * 1e-9
-    macro_split = min(need(macro, "split_rise_mv", "macro"), need(macro, "split_fall_mv", "macro"))
-    return suffix, path, simulated, macro_split
+    return suffix, path, simulated, macro_splits(macro)
 
 
 def report(suffix, path, simulated, macro_split):
     direction, access = path.worst()
     nominal = path.split
+    read, split_error = model.split_error_pct(nominal, macro_split)
     figures = [
         ("clock", "ns", path.clock * 1e9),
         ("wordline", "ns", path.wordline * 1e9),
@@ -193,8 +210,10 @@ def report(suffix, path, simulated, macro_split):
         ("window", "ns", path.window * 1e9),
         ("read", "ua", path.read_current * 1e6),
         ("bitline", "ff", path.capacitance * 1e15),
+        ("sensed", "ff", path.current.sensed * 1e15),
         ("split", "mv", nominal * 1e3),
-        ("split_sim", "mv", macro_split),
+        ("split_sim", "mv", min(macro_split.values()) * 1e3),
+        ("split", "error_pct", split_error),
         ("split_weak", "mv", model.weakest_split(nominal, read_spread()) * 1e3),
         ("sense", "ns", path.sense(direction) * 1e9),
         ("output", "ns", path.buffer(direction) * 1e9),
@@ -203,6 +222,7 @@ def report(suffix, path, simulated, macro_split):
         ("access", "error_pct", model.error_pct(access, simulated)),
     ]
     print(f"model: slowest read has dout {'rising' if direction == 'rise' else 'falling'}")
+    print(f"model: split is farthest from the macro's in the read with dout {'rising' if read == 'rise' else 'falling'}")
     for stem, unit, value in figures:
         print(f"{stem}{suffix}_{unit} = {value:.4g}")
 

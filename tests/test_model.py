@@ -17,7 +17,7 @@ def path(**changes):
         wordline=0.5e-9,
         skew=0.1e-9,
         chain=0.9e-9,
-        current=model.ReadCurrent(0.1, 40e-6, 0.6, 40e-6),
+        current=model.ReadCurrent((0.1, 0.6, 1.2), (40e-6, 40e-6, 40e-6), 10e-15),
         capacitance=40e-15,
         regeneration={
             "rise": model.SplitDelay(0.1, 300e-12, 0.4, 200e-12),
@@ -128,21 +128,73 @@ def test_directions_must_match():
         path(output={"rise": flat(250e-12)})
 
 
-def test_split_with_a_current_that_falls_with_the_bitline():
-    # 50 uA at no drop, falling 20 uA per volt of drop; t / C = 1e-9 / 50e-15 = 2e4 V/A.
-    # s = 50e-6 * 2e4 / (1 + 20e-6 * 2e4 / 2) = 1.0 / 1.2 = 0.8333 V, and the current
-    # at s/2 is 50 - 20 * 0.41667 = 41.667 uA, which gives the same split
-    current = model.ReadCurrent(0.1, 48e-6, 0.6, 38e-6)
-    assert current.split(1e-9, 50e-15) == pytest.approx(1.0 / 1.2, rel=1e-12)
-    assert current.at(0.41667) * 2e4 == pytest.approx(0.8333, rel=1e-4)
+def test_split_while_the_leg_follows_the_bitline():
+    # The leg passes 40 uA out to 1.2 V, so both nodes fall together on 40 fF:
+    # 40e-6 * 0.8e-9 / 40e-15 = 0.8 V, where half or twice the current would give 0.4 or 1.6 V
+    current = model.ReadCurrent((0.1, 0.6, 1.2), (40e-6, 40e-6, 40e-6), 10e-15)
+    assert current.split(0.8e-9, 40e-15) == pytest.approx(0.8, rel=1e-12)
+
+
+def choking_leg():
+    # 40 uA out to 0.5 V, then falling 100 uA per volt to nothing at 0.9 V
+    return model.ReadCurrent((0.1, 0.5, 0.9), (40e-6, 40e-6, 0.0), 10e-15)
+
+
+def test_split_once_the_leg_stops_following():
+    # The sensed node's share is 40 uA * 10 / 40 = 10 uA, which the leg still passes at
+    # 0.8 V, reached together after 0.8 * 40e-15 / 40e-6 = 0.8 ns. For the last 0.2 ns the
+    # node falls alone: 0.8 + 10e-6 / 100e-6 * (1 - exp(-100e-6 * 0.2e-9 / 10e-15)) V
+    expected = 0.8 + 0.1 * (1 - math.exp(-2))
+    assert choking_leg().split(1.0e-9, 40e-15) == pytest.approx(expected, rel=1e-9)
+    assert choking_leg().split(1.0e-9, 40e-15) == pytest.approx(0.88647, rel=1e-4)
+
+
+def test_split_never_passes_where_the_leg_stops():
+    assert choking_leg().split(100e-9, 40e-15) == pytest.approx(0.9, rel=1e-9)
+    assert choking_leg().split(100e-9, 40e-15) <= 0.9
 
 
 def test_split_with_drops_in_either_order():
-    forward = model.ReadCurrent(0.1, 48e-6, 0.6, 38e-6)
-    backward = model.ReadCurrent(0.6, 38e-6, 0.1, 48e-6)
-    assert backward.split(1e-9, 50e-15) == pytest.approx(forward.split(1e-9, 50e-15), rel=1e-12)
+    forward = choking_leg()
+    backward = model.ReadCurrent((0.9, 0.1, 0.5), (0.0, 40e-6, 40e-6), 10e-15)
+    assert backward.split(1.0e-9, 40e-15) == pytest.approx(forward.split(1.0e-9, 40e-15), rel=1e-12)
 
 
-def test_equal_drops_fail():
+def test_split_past_the_largest_drop_fails():
+    # Together at 40 uA on 40 fF the node would reach 1.5 V, past the last point at 1.2 V
+    current = model.ReadCurrent((0.1, 0.6, 1.2), (40e-6, 40e-6, 40e-6), 10e-15)
+    with pytest.raises(model.ModelError, match="largest measured drop"):
+        current.split(1.5e-9, 40e-15)
+
+
+def test_sensed_node_alone_above_both_fails():
     with pytest.raises(model.ModelError):
-        model.ReadCurrent(0.1, 48e-6, 0.1, 38e-6)
+        choking_leg().split(1.0e-9, 8e-15)
+
+
+@pytest.mark.parametrize("drops, currents, sensed", [
+    ((0.1, 0.1), (48e-6, 38e-6), 10e-15),
+    ((0.1,), (48e-6,), 10e-15),
+    ((0.1, 0.6), (48e-6,), 10e-15),
+    ((0.1, 0.6), (0.0, 38e-6), 10e-15),
+    ((0.1, 0.6), (48e-6, 38e-6), 0.0),
+    ((-0.1, 0.6), (48e-6, 38e-6), 10e-15),
+    ((0.1, float("nan")), (48e-6, 38e-6), 10e-15),
+])
+def test_garbled_read_current_fails(drops, currents, sensed):
+    with pytest.raises(model.ModelError):
+        model.ReadCurrent(drops, currents, sensed)
+
+
+@pytest.mark.parametrize("rise, fall, worst", [(0.8, 1.0, "rise"), (1.0, 0.8, "fall")])
+def test_split_error_takes_the_worse_read_in_either_order(rise, fall, worst):
+    # A 0.9 V split is 12.5 % above 0.8 V and 10 % below 1.0 V
+    read, error = model.split_error_pct(0.9, {"rise": rise, "fall": fall})
+    assert read == worst
+    assert error == pytest.approx(12.5, rel=1e-12)
+
+
+@pytest.mark.parametrize("simulated", [{}, {"rise": 0.85, "fall": 0.0}, {"rise": None, "fall": 0.85}])
+def test_split_error_without_a_macro_split_fails(simulated):
+    with pytest.raises(model.ModelError):
+        model.split_error_pct(0.9, simulated)

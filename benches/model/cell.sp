@@ -1,26 +1,35 @@
 * BHARS model bench, read charge and sensed bitline capacitance
 * Parameters: vsup (supply), window (far-end WL to SAE), wl_edge (WL 10 to
-* 90 % rise at the far end), both from the clock and decoder bench.
+* 90 % rise at the far end), both from the clock and decoder bench, and
+* drop_1 to drop_4, the sensed node's drops from the supply.
 .include model.inc
 
-.param t_on=2n wl_ramp={wl_edge / 0.8} drop_a=0.1 drop_b=0.6 vstep=0.2 t_step=1n
+.param t_on=2n wl_ramp={wl_edge / 0.8} vstep=0.2 t_step=1n
 
 * supply
 vsupply vdd 0 {vsup}
 
 * read charge: the top row's cell of the drawn column under a WL edge like the
-* far end's, its sense pair held 0.1 V and 0.6 V below the supply. The cell
-* holds 0 on its bl side, so bl carries the read current.
+* far end's, reading through its mux leg onto a sense pair held at each drop.
+* The cell holds 0 on its bl side, so bl carries the read current.
 vwl wl_source 0 pwl(0 0 {t_on - wl_ramp / 2} 0 {t_on + wl_ramp / 2} {vsup})
 rwl wl_source wl_on 100
-vbl_a bl_a 0 {vsup - drop_a}
-vblb_a blb_a 0 {vsup - drop_a}
-xread_a 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl_on 0 vdd 0 0 0 bl_a blb_a 0 dout_a vdd 0 bhars_core
-cdout_a dout_a 0 10f
-vbl_b bl_b 0 {vsup - drop_b}
-vblb_b blb_b 0 {vsup - drop_b}
-xread_b 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl_on 0 vdd 0 0 0 bl_b blb_b 0 dout_b vdd 0 bhars_core
-cdout_b dout_b 0 10f
+vbl_1 bl_1 0 {vsup - drop_1}
+vblb_1 blb_1 0 {vsup - drop_1}
+xread_1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl_on 0 vdd 0 0 0 bl_1 blb_1 0 dout_1 vdd 0 bhars_core
+cdout_1 dout_1 0 10f
+vbl_2 bl_2 0 {vsup - drop_2}
+vblb_2 blb_2 0 {vsup - drop_2}
+xread_2 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl_on 0 vdd 0 0 0 bl_2 blb_2 0 dout_2 vdd 0 bhars_core
+cdout_2 dout_2 0 10f
+vbl_3 bl_3 0 {vsup - drop_3}
+vblb_3 blb_3 0 {vsup - drop_3}
+xread_3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl_on 0 vdd 0 0 0 bl_3 blb_3 0 dout_3 vdd 0 bhars_core
+cdout_3 dout_3 0 10f
+vbl_4 bl_4 0 {vsup - drop_4}
+vblb_4 blb_4 0 {vsup - drop_4}
+xread_4 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl_on 0 vdd 0 0 0 bl_4 blb_4 0 dout_4 vdd 0 bhars_core
+cdout_4 dout_4 0 10f
 
 * sensed node: the drawn column with its sense amplifier and the three other
 * columns' mux legs off, charged 0.2 V down through 1 kohm
@@ -42,13 +51,38 @@ cblb3 blb3 0 9.3f
 csbl sbl 0 3.3f
 csblb sblb 0 3.3f
 
+* sensed node alone: the same with the drawn column's leg off too, the node
+* that is left once the leg stops following the falling bitline
+vstep_alone step_alone 0 pwl(0 {vsup} {t_step} {vsup} {t_step + 0.1n} {vsup - vstep})
+rstep_alone step_alone sbl_alone 1k
+rhold_alone sblb_source sblb_alone 1k
+xalone 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd 0 0 sbl_alone sblb_alone 0 dout_alone vdd 0 bhars_core
+cdout_alone dout_alone 0 10f
+xm1 bl1_alone blb1_alone sbl_alone sblb_alone vdd vdd bhars_mux
+xm2 bl2_alone blb2_alone sbl_alone sblb_alone vdd vdd bhars_mux
+xm3 bl3_alone blb3_alone sbl_alone sblb_alone vdd vdd bhars_mux
+cbl1_alone bl1_alone 0 9.3f
+cblb1_alone blb1_alone 0 9.3f
+cbl2_alone bl2_alone 0 9.3f
+cblb2_alone blb2_alone 0 9.3f
+cbl3_alone bl3_alone 0 9.3f
+cblb3_alone blb3_alone 0 9.3f
+csbl_alone sbl_alone 0 3.3f
+csblb_alone sblb_alone 0 3.3f
+
 .tran 5p {t_on + window + 1n} 0 5p
 
-* charge the cell draws from WL at half swing to SAE, and the step's charge
-.meas tran charge_a integ i(vbl_a) from={t_on} to={t_on + window}
-.meas tran charge_b integ i(vbl_b) from={t_on} to={t_on + window}
+* charge the cell draws from WL at half swing to SAE, and the steps' charges
+.meas tran charge_1 integ i(vbl_1) from={t_on} to={t_on + window}
+.meas tran charge_2 integ i(vbl_2) from={t_on} to={t_on + window}
+.meas tran charge_3 integ i(vbl_3) from={t_on} to={t_on + window}
+.meas tran charge_4 integ i(vbl_4) from={t_on} to={t_on + window}
 .meas tran step_charge integ i(vstep) from={t_step} to={t_on + window + 1n}
-.meas tran read_a_fc param='-charge_a * 1e15'
-.meas tran read_b_fc param='-charge_b * 1e15'
+.meas tran alone_charge integ i(vstep_alone) from={t_step} to={t_on + window + 1n}
+.meas tran read_1_fc param='-charge_1 * 1e15'
+.meas tran read_2_fc param='-charge_2 * 1e15'
+.meas tran read_3_fc param='-charge_3 * 1e15'
+.meas tran read_4_fc param='-charge_4 * 1e15'
 .meas tran bitline_ff param='step_charge / vstep * 1e15'
+.meas tran sensed_ff param='alone_charge / vstep * 1e15'
 .end
