@@ -75,15 +75,6 @@ class ReadCurrent:
     def points(self):
         return sorted(zip(self.drops, self.currents))
 
-    def at(self, drop):
-        """Current at a drop, straight between the nearest two points and along the end pieces beyond."""
-        points = self.points
-        index = 1
-        while index < len(points) - 1 and drop > points[index][0]:
-            index += 1
-        (drop_a, current_a), (drop_b, current_b) = points[index - 1], points[index]
-        return current_a + (current_b - current_a) * (drop - drop_a) / (drop_b - drop_a)
-
     def split(self, window, capacitance):
         """Split s at the end of the window, the sensed node falling with the bitline and then alone.
 
@@ -95,7 +86,8 @@ class ReadCurrent:
         window = positive("window", window)
         capacitance = positive("capacitance", capacitance)
         if self.sensed >= capacitance:
-            raise ModelError(f"the sensed node alone ({self.sensed!r} F) must be less than with the bitline ({capacitance!r} F)")
+            raise ModelError(f"the sensed node alone, {self.sensed * 1e15:.4g} fF, "
+                             f"must be less than with the bitline, {capacitance * 1e15:.4g} fF")
         points = self.points
         first = points[0][1]
         share = first * self.sensed / capacitance
@@ -131,7 +123,7 @@ class ReadCurrent:
                 return start + current / slope * math.expm1(slope * time / self.sensed)
             time -= crossing
             start = drop_b
-        raise ModelError(f"the split passes the largest measured drop, {points[-1][0]!r} V")
+        raise ModelError(f"the split passes the largest measured drop, {points[-1][0]:.3g} V")
 
 
 def weakest_split(nominal_split, spread, sigmas=3.0):

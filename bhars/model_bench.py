@@ -33,7 +33,7 @@ REGENERATION_SPLITS = (0.1, 0.5)
 # Drops of the sensed node at which the cell's read charge is measured, fractions of the
 # supply: the smallest where the mux leg still follows the bitline, the largest past
 # where the leg stops passing current at every corner
-READ_DROPS = (0.06, 0.3, 0.5, 0.7)
+READ_DROPS = (0.06, 0.3, 0.5, 0.7, 0.85)
 
 
 class BenchError(Exception):

@@ -33,7 +33,8 @@ def test_split_error_is_printed_against_the_worse_read(bench, capsys):
     # The falling read's 851.3 mV is farther from the model's split than the rising read's 866.2 mV
     assert found["split_sim_mv"] == pytest.approx(851.3, rel=1e-3)
     assert found["split_error_pct"] == pytest.approx(abs(found["split_mv"] - 851.301) / 851.301 * 100, rel=1e-2)
-    assert 800 < found["split_mv"] < 900
+    # The model's split of the same run
+    assert found["split_mv"] == pytest.approx(865.5, abs=0.1)
 
 
 @pytest.mark.parametrize("line, value", [("split_fall_mv", None), ("split_rise_mv", "0"), ("split_fall_mv", "-3.2")])

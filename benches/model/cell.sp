@@ -1,10 +1,10 @@
 * BHARS model bench, read charge and sensed bitline capacitance
 * Parameters: vsup (supply), window (far-end WL to SAE), wl_edge (WL 10 to
 * 90 % rise at the far end), both from the clock and decoder bench, and
-* drop_1 to drop_4, the sensed node's drops from the supply.
+* drop_1 to drop_5, the sensed node's drops from the supply.
 .include model.inc
 
-.param t_on=2n wl_ramp={wl_edge / 0.8} vstep=0.2 t_step=1n
+.param t_on=2n wl_ramp={wl_edge / 0.8} vstep=0.2 t_step=1n t_last={t_on + window + 0.9n}
 
 * supply
 vsupply vdd 0 {vsup}
@@ -30,6 +30,10 @@ vbl_4 bl_4 0 {vsup - drop_4}
 vblb_4 blb_4 0 {vsup - drop_4}
 xread_4 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl_on 0 vdd 0 0 0 bl_4 blb_4 0 dout_4 vdd 0 bhars_core
 cdout_4 dout_4 0 10f
+vbl_5 bl_5 0 {vsup - drop_5}
+vblb_5 blb_5 0 {vsup - drop_5}
+xread_5 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl_on 0 vdd 0 0 0 bl_5 blb_5 0 dout_5 vdd 0 bhars_core
+cdout_5 dout_5 0 10f
 
 * sensed node: the drawn column with its sense amplifier and the three other
 * columns' mux legs off, charged 0.2 V down through 1 kohm
@@ -72,17 +76,25 @@ csblb_alone sblb_alone 0 3.3f
 
 .tran 5p {t_on + window + 1n} 0 5p
 
-* charge the cell draws from WL at half swing to SAE, and the steps' charges
+* charge the cell draws from WL at half swing to SAE
 .meas tran charge_1 integ i(vbl_1) from={t_on} to={t_on + window}
 .meas tran charge_2 integ i(vbl_2) from={t_on} to={t_on + window}
 .meas tran charge_3 integ i(vbl_3) from={t_on} to={t_on + window}
 .meas tran charge_4 integ i(vbl_4) from={t_on} to={t_on + window}
-.meas tran step_charge integ i(vstep) from={t_step} to={t_on + window + 1n}
-.meas tran alone_charge integ i(vstep_alone) from={t_step} to={t_on + window + 1n}
+.meas tran charge_5 integ i(vbl_5) from={t_on} to={t_on + window}
 .meas tran read_1_fc param='-charge_1 * 1e15'
 .meas tran read_2_fc param='-charge_2 * 1e15'
 .meas tran read_3_fc param='-charge_3 * 1e15'
 .meas tran read_4_fc param='-charge_4 * 1e15'
-.meas tran bitline_ff param='step_charge / vstep * 1e15'
-.meas tran sensed_ff param='alone_charge / vstep * 1e15'
+.meas tran read_5_fc param='-charge_5 * 1e15'
+
+* charge of each step less its steady current at the end. At 85 C with the fast
+* pfet the unselected bitlines leak into the stepped node through their legs,
+* 0.5 uA at fs, which over the run would count as 8 fF more.
+.meas tran step_charge integ i(vstep) from={t_step} to={t_last}
+.meas tran alone_charge integ i(vstep_alone) from={t_step} to={t_last}
+.meas tran step_leak find i(vstep) at={t_last}
+.meas tran alone_leak find i(vstep_alone) at={t_last}
+.meas tran bitline_ff param='(step_charge - step_leak * (t_last - t_step)) / vstep * 1e15'
+.meas tran sensed_ff param='(alone_charge - alone_leak * (t_last - t_step)) / vstep * 1e15'
 .end
