@@ -205,36 +205,3 @@ def split_error_pct(split, simulated):
               for read, value in simulated.items()}
     read = max(sorted(errors), key=errors.get)
     return read, errors[read]
-
-
-def normal_tail(z):
-    """Probability that a standard normal variable exceeds z."""
-    return 0.5 * math.erfc(z / math.sqrt(2))
-
-
-def read_failure(mean_split, current_sigma_ratio, offset_sigma):
-    """Probability that one read resolves the wrong way.
-
-    The split scales with the cell's read current, so its sigma is the split
-    times the current's sigma over mean. The read fails where the offset
-    exceeds the split: P = Q(split / sqrt(sigma_offset^2 + sigma_split^2))."""
-    positive("mean split", mean_split)
-    positive("read-current sigma over mean", current_sigma_ratio)
-    positive("offset sigma", offset_sigma)
-    sigma = math.hypot(offset_sigma, mean_split * current_sigma_ratio)
-    return normal_tail(mean_split / sigma)
-
-
-def mean_sigma(values, name):
-    """Mean and sample sigma of instance figures; a zero sigma means no mismatch reached them."""
-    values = [float(value) for value in values]
-    if len(values) < 2:
-        raise ModelError(f"{name}: {len(values)} instances, need two or more")
-    if not all(math.isfinite(value) for value in values):
-        raise ModelError(f"{name}: an instance figure is not finite")
-    mean = sum(values) / len(values)
-    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
-    # Rounding leaves a few parts in 1e16 where every instance is equal
-    if sigma <= 1e-9 * abs(mean):
-        raise ModelError(f"{name}: sigma is zero over {len(values)} instances, so the run had no mismatch")
-    return mean, sigma

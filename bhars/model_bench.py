@@ -227,131 +227,9 @@ def report(suffix, path, simulated, macro_split):
         print(f"{stem}{suffix}_{unit} = {value:.4g}")
 
 
-# Sampled bench: instances and the splits stepped over them
-AMPLIFIERS = 64
-CELLS = 64
-OFFSET_STEP = 0.005
-OFFSET_RANGE = 0.05
-
-
-def offset_instances(vsup, splits, probe_time):
-    """Amplifiers of offset.sp, with an SAE buffer for each eight, and one run for each split."""
-    lines = []
-    for index in range(1, AMPLIFIERS + 1):
-        group = (index - 1) // 8 + 1
-        if (index - 1) % 8 == 0:
-            # SAE buffer of a group: a 1/0.5 um inverter that the 500 ohm source drives, then the
-            # delay chain's own SAE driver, 4/2 um as xdp and xdn in bhars_delay, here with eight
-            # amplifiers on it against four in the macro
-            lines += [
-                f"xbp{group} sae_mid{group} sae_in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-                f"xbn{group} sae_mid{group} sae_in 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58",
-                f"xdp{group} sae{group} sae_mid{group} vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-                f"xdn{group} sae{group} sae_mid{group} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-            ]
-        # Sense pair set through 20 kohm onto 20 fF, slow beside the regeneration, and the
-        # amplifier's output into the 10 fF dout load of the specification
-        lines += [
-            f"rs{index} sbl_level sbl{index} 20k",
-            f"rsb{index} sblb_level sblb{index} 20k",
-            f"cs{index} sbl{index} 0 20f",
-            f"csb{index} sblb{index} 0 20f",
-            f"xs{index} sbl{index} sblb{index} sae{group} dout{index} vdd 0 bhars_sense",
-            f"cd{index} dout{index} 0 10f",
-        ]
-    # Step the level sources with alter, which keeps the parsed circuit
-    lines.append(".control")
-    for step, split in enumerate(splits):
-        lines += [f"alter vsbl dc = {vsup - max(-split, 0.0):.6f}", f"alter vsblb dc = {vsup - max(split, 0.0):.6f}",
-                  "run", f"echo \"split_step = {step}\""]
-        for index in range(1, AMPLIFIERS + 1):
-            lines.append(f"meas tran left{index} find v(xs{index}.outl) at={probe_time}")
-            lines.append(f"meas tran right{index} find v(xs{index}.outr) at={probe_time}")
-    lines.append(".endc")
-    return lines
-
-
-def spread_instances(vsup):
-    """Cells of spread.sp, each set to hold 0 on its bl side and reading through its own ammeters.
-
-    The operating point takes .nodeset, not .ic, to choose the stored state."""
-    lines = []
-    for index in range(1, CELLS + 1):
-        lines += [
-            f"via{index} bl bla{index} 0",
-            f"vib{index} bl blb{index} 0",
-            f"xc{index} bla{index} blb{index} wl 0 vdd 0 bhars_cell",
-            f".nodeset v(xc{index}.q)=0 v(xc{index}.qb)={vsup}",
-        ]
-    return lines
-
-
-BRANCH = re.compile(r"^\s*(vi[ab])(\d+)#branch\s+([-+0-9.eE]+)\s*$")
-
-
-def cell_currents(folder):
-    """Read current of each cell from the operating point: the larger of its two bitlines."""
-    currents = {}
-    for line in (folder / "run.log").read_text().splitlines():
-        match = BRANCH.match(line)
-        if match:
-            index = int(match.group(2))
-            currents[index] = max(currents.get(index, 0.0), float(match.group(3)))
-    missing = [index for index in range(1, CELLS + 1) if index not in currents]
-    if missing:
-        raise BenchError(f"cell currents: {len(missing)} of {CELLS} cells printed no current")
-    return [currents[index] for index in range(1, CELLS + 1)]
-
-
-def offsets(text, splits):
-    """Each amplifier's offset: where its decision turns to sbl, from the count of steps it took sbl."""
-    wins = [0] * AMPLIFIERS
-    blocks = re.split(r"^split_step = \d+\s*$", text, flags=re.MULTILINE)[1:]
-    if len(blocks) != len(splits):
-        raise BenchError(f"offset runs: {len(blocks)} of {len(splits)} ended")
-    for block in blocks:
-        found = log_figures(block)
-        for index in range(1, AMPLIFIERS + 1):
-            left = need(found, f"left{index}", "offset run")
-            right = need(found, f"right{index}", "offset run")
-            wins[index - 1] += left < right
-    top = splits[-1]
-    return [top - count * OFFSET_STEP + OFFSET_STEP / 2 for count in wins], wins
-
-
-def read_fail(base, common):
-    """Read-failure probability of one sample at the corner's supply in the low-voltage mode."""
-    # The sampled row sets the corner's vdd to the low-voltage supply itself
-    vsup, setup = mode_setup("low", common, "SIGNOFF_VDD")
-    folder = base / "fail"
-    _, window, current, capacitance = split_terms("", folder, setup, vsup)
-
-    count = round(OFFSET_RANGE / OFFSET_STEP)
-    splits = [step * OFFSET_STEP for step in range(-count, count + 1)]
-    run_deck(f"{AMPLIFIERS} amplifiers over {len(splits)} splits", folder / "offset", "offset.sp",
-             setup + [".param split=0"] + offset_instances(vsup, splits, "2.4n"))
-    offset_values, wins = offsets((folder / "offset" / "run.log").read_text(), splits)
-    clipped = sum(1 for won in wins if won in (0, len(splits)))
-    run_deck(f"{CELLS} cells", folder / "spread", "spread.sp", setup + spread_instances(vsup))
-    currents = cell_currents(folder / "spread")
-    offset_mean, offset_sigma = model.mean_sigma(offset_values, "sense amplifier offset")
-    current_mean, current_sigma = model.mean_sigma(currents, "cell read current")
-
-    mean_split = current.split(window, capacitance)
-    probability = model.read_failure(mean_split, current_sigma / current_mean, offset_sigma)
-    print(f"model_fail: {clipped} of {AMPLIFIERS} amplifiers kept one decision over the whole "
-          f"{splits[0] * 1e3:+.0f} to {splits[-1] * 1e3:+.0f} mV range and count at its edge")
-    for name, value in [("offset_mean_mv", offset_mean * 1e3), ("offset_sigma_mv", offset_sigma * 1e3),
-                        ("read_mean_ua", current_mean * 1e6), ("read_sigma_ua", current_sigma * 1e6),
-                        ("window_ns", window * 1e9), ("bitline_ff", capacitance * 1e15),
-                        ("split_mv", mean_split * 1e3), ("read_fail_prob", probability)]:
-        print(f"{name} = {value:.4g}")
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="model of the read access against the macro")
     parser.add_argument("--modes", nargs="+", default=list(MODES), choices=list(MODES))
-    parser.add_argument("--fail", action="store_true", help="read-failure probability of one mismatch sample")
     parser.add_argument("--split", action="store_true", help="the weakest cell's split at SAE alone")
     arguments = parser.parse_args(argv)
     try:
@@ -361,9 +239,7 @@ def main(argv=None):
                   f".include {cell_library(base)}",
                   f".include {ROOT / 'build' / 'bhars_ctrl.spice'}",
                   f".include {ROOT / 'spice' / 'bhars_column.spice'}"]
-        if arguments.fail:
-            read_fail(base, common)
-        elif arguments.split:
+        if arguments.split:
             for mode in arguments.modes:
                 split_only(mode, base, common)
         else:

@@ -87,29 +87,6 @@ def test_error_is_against_the_simulated_access_in_both_directions(model_ns, simu
     assert model.error_pct(model_ns * 1e-9, simulated_ns * 1e-9) == pytest.approx(expected, rel=1e-9)
 
 
-def test_read_failure_known_answer():
-    # Split 0.3 V with 10 % current sigma (30 mV) and 40 mV offset: sigma 50 mV,
-    # z = 6, and the upper tail of a normal at 6 is 9.866e-10
-    assert model.read_failure(0.3, 0.1, 0.04) == pytest.approx(9.8659e-10, rel=1e-4)
-
-
-def test_read_failure_grows_as_the_split_shrinks():
-    assert model.read_failure(0.2, 0.1, 0.04) > model.read_failure(0.3, 0.1, 0.04)
-
-
-def test_zero_offset_sigma_fails():
-    with pytest.raises(model.ModelError):
-        model.read_failure(0.3, 0.1, 0.0)
-    with pytest.raises(model.ModelError, match="no mismatch"):
-        model.mean_sigma([12e-3] * 64, "offset")
-
-
-def test_mean_and_sigma_of_instances():
-    mean, sigma = model.mean_sigma([1.0, 2.0, 3.0, 4.0], "current")
-    assert mean == pytest.approx(2.5)
-    assert sigma == pytest.approx(math.sqrt(5 / 3))
-
-
 @pytest.mark.parametrize("name, value", [
     ("current", 40e-6), ("capacitance", -40e-15), ("chain", float("nan")), ("clock", None), ("wordline", "0.5n"),
 ])
