@@ -114,6 +114,36 @@ Read-current cells lost their state at 85 C
    the solver. The cells now take ``.nodeset``, and at 85 C they read
    32.9 uA with a sigma of 4.2 uA on one sample run outside CI.
 
+Split at SAE off where the mux leg stops following the bitline
+   The read charge was measured with the sensed node 0.1 and 0.6 V down, and
+   the split was solved on the sensed node and bitline together (37.9 fF at
+   ss, 0 C). The sensed node really falls 0.7 to 1.2 V, and the low-threshold
+   mux leg stops passing the falling bitline on the way: at ss, 1.62 V, 0 C it
+   passes 48 uA at 0.1 V down, 13 uA at 0.6 V and about 1 uA at 0.9 V. The
+   bitline then runs ahead and the sensed node falls on its own 12 fF, so the
+   model read low at full speed and up to 18 % high in the low-voltage mode.
+   The read charge is now measured through the leg at five drops, from 6 to
+   85 % of the supply, and the sensed node's capacitance with every leg off.
+   Both nodes fall together at the cell's current until the leg can no longer
+   carry the sensed node's share, and the sensed node then falls alone at the
+   leg's current. The capacitance step at fs, 85 C kept drawing a steady
+   0.5 uA after it settled, from the unselected bitlines leaking into the node
+   through their legs, which had counted as 8 fF and is now taken off. Over
+   ss, ff, fs and sf at 0 and 85 C the model's split came within 9.3 % of the
+   macro's in the worse read (``signoff sim signoff/bhars.toml model`` at each
+   of those corners, outside CI), and the model_split_agreement rows hold it
+   within 15 % at every corner in CI.
+
+Planted chain fault no longer caught
+   The planted fault that draws the sense enable chain's loads at minimum
+   length was caught by split_fs_hot while the model's split was pessimistic.
+   With the split measured over the real swing, the faulted chain gives a
+   weakest split of 206.7 mV against the row's 200 mV, and the macro's own
+   split with the fault at fs, 85 C is 589.4 mV, about 253 mV for the weakest
+   cell (``signoff sim`` of the split and model benches on a copy with the
+   fault, outside CI). The fault shortens the window but does not break the
+   row, so it stays planted and stands in ``signoff/pending`` as a miss.
+
 Read failure taken from a Gaussian read current
    The first read-failure figure was Q of the mean split over the root sum of
    the amplifier's offset sigma and the split's spread, with the spread from
