@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import re
 import subprocess
 import sys
@@ -13,16 +12,11 @@ import numpy
 
 from bhars import failure
 from bhars import raw
+from bhars.model_bench import SPICEINIT, BenchError, environment
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "model" / "fail.sp"
 OPERATING_POINT = ROOT / "benches" / "model" / "fail_op.sp"
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
 
 # Cores on one word line and one sense enable, as the macro's four bit groups
 GROUP = 4
@@ -53,10 +47,6 @@ START = {
     "latch_n_left": -0.3, "latch_n_right": 0.3,
     "latch_p_left": 0.3, "latch_p_right": -0.3,
 }
-
-
-class BenchError(Exception):
-    pass
 
 
 @dataclass(frozen=True)
@@ -151,13 +141,6 @@ def shifted_core(core_lines, devices, name):
                for device in devices]
     lines = [" ".join([".subckt", name] + header[2:]) + f" {parameters}"] + sources + body + [f".ends {name}"]
     return lines, sigmas
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; run this bench through signoff")
-    return value
 
 
 def header_without_mismatch(folder):
