@@ -24,6 +24,12 @@ BENCHES = {
     "model_low": (sequence.model_access, 40e-9, 0),
 }
 
+# Benches that measure the read access
+ACCESS_BENCHES = {"access", "access_low", "model", "model_low"}
+
+# Spacing of the clock's extra points across a timed read
+READ_STEP = 100e-12
+
 
 def rise(index, period):
     """Rising clock edge of cycle index; the half period before the first one precharges."""
@@ -55,11 +61,24 @@ def levels(cycles, period, speed):
 
 
 def pwl(changes):
-    """PWL points with an edge of EDGE at every change, at the supply's level."""
+    """PWL points with an edge of EDGE at every change, at the supply's level; a repeated level is one point."""
     points = [f"0 {{{changes[0][1]}*vsup}}"]
     for (at, value), (_, before) in zip(changes[1:], changes):
-        points.append(f"{at * 1e9:.3f}n {{{before}*vsup}} {(at + EDGE) * 1e9:.3f}n {{{value}*vsup}}")
+        if value == before:
+            points.append(f"{at * 1e9:.3f}n {{{value}*vsup}}")
+        else:
+            points.append(f"{at * 1e9:.3f}n {{{before}*vsup}} {(at + EDGE) * 1e9:.3f}n {{{value}*vsup}}")
     return " ".join(points)
+
+
+def measured_reads(cycles):
+    """Cycles of the two reads that a deck times, as {mark: cycle index}."""
+    reads = [index for index, cycle in enumerate(cycles) if cycle.enable and not cycle.write]
+    if len(reads) >= 3:
+        return {"t_read_rise": reads[-2], "t_read_fall": reads[-1]}
+    if len(reads) == 2:
+        return {"t_read_fall": reads[0], "t_read_rise": reads[1]}
+    return {}
 
 
 def marks(cycles, period):
@@ -67,23 +86,37 @@ def marks(cycles, period):
     reads = [index for index, cycle in enumerate(cycles) if cycle.enable and not cycle.write]
     first = next(index for index, cycle in enumerate(cycles) if cycle.enable)
     names = {"t_first": first, "t_last_read": reads[-1], "t_end": len(cycles)}
-    if len(reads) >= 3:
-        names |= {"t_read_rise": reads[-2], "t_read_fall": reads[-1]}
-    elif len(reads) == 2:
-        names |= {"t_read_fall": reads[0], "t_read_rise": reads[1]}
+    names |= measured_reads(cycles)
     return " ".join(f"{name}={(rise(index, period) - period / 4) * 1e9:.3f}n" for name, index in names.items())
 
 
-def sources(cycles, period, speed):
+def read_grid(index, period):
+    """Clock points at its high level every READ_STEP, from its rising edge to a quarter period after it."""
+    start = rise(index, period) + EDGE
+    count = round((period / 4 - EDGE) / READ_STEP)
+    return [(start + step * READ_STEP, 1) for step in range(1, count + 1)]
+
+
+def sources(cycles, period, speed, access=False):
     """Clock and input sources, each through its source resistance into the macro's pin."""
+    timed = set(measured_reads(cycles).values()) if access else set()
     clock = [(0.0, 0)]
     for index in range(len(cycles)):
-        clock += [(rise(index, period), 1), (rise(index, period) + period / 2, 0)]
+        clock.append((rise(index, period), 1))
+        if index in timed:
+            clock += read_grid(index, period)
+        clock.append((rise(index, period) + period / 2, 0))
     lines = [f"* {len(cycles)} cycles of {period * 1e9:g} ns, speed pin {speed}"]
     for pin, changes in [("clk", clock), *sorted(levels(cycles, period, speed).items())]:
         lines.append(f"v{pin} {pin}_source 0 pwl({pwl(changes)})")
         lines.append(f"r{pin} {pin}_source {pin} {SOURCE_OHMS}")
     lines.append(f".param {marks(cycles, period)}")
+    if access:
+        # Gear, because trapezoidal steps of 0.3 ns rang on dout and moved the
+        # access by 50 ps at full speed and 300 ps at low voltage. ngspice
+        # lands a step on each of the clock's extra points across the two
+        # timed reads, which bounds the step there and nowhere else.
+        lines.append(".option method=gear")
     # The longest step is a quarter period: the active phases are held by the
     # truncation error anyway, and a 1 ns cap only adds steps while idle.
     lines.append(f".tran 1n {rise(len(cycles), period) * 1e9:.3f}n 0 {period / 4 * 1e9:g}n")
@@ -128,7 +161,8 @@ def main():
     probes.CORE_FLAT = not args.schematic
     folder = Path(args.out)
     folder.mkdir(parents=True, exist_ok=True)
-    files = {f"{name}.inc": sources(make(), period, speed) for name, (make, period, speed) in BENCHES.items()}
+    files = {f"{name}.inc": sources(make(), period, speed, name in ACCESS_BENCHES)
+             for name, (make, period, speed) in BENCHES.items()}
     files["array_state.inc"] = initial_state()
     files["pattern_save.inc"] = saved()
     files["leakage_state.inc"] = array_state()
