@@ -60,14 +60,22 @@ def levels(cycles, period, speed):
     return pins
 
 
-def pwl(changes):
-    """PWL points with an edge of EDGE at every change, at the supply's level; a repeated level is one point."""
+def pwl(changes, grids=None):
+    """PWL points with an edge of EDGE at every change, at the supply's level.
+
+    A change whose time is a key of grids also gets a point every READ_STEP,
+    on its edge and then at its new level, up to the time that grids gives."""
+    grids = grids or {}
     points = [f"0 {{{changes[0][1]}*vsup}}"]
     for (at, value), (_, before) in zip(changes[1:], changes):
-        if value == before:
-            points.append(f"{at * 1e9:.3f}n {{{value}*vsup}}")
-        else:
+        if at not in grids:
             points.append(f"{at * 1e9:.3f}n {{{before}*vsup}} {(at + EDGE) * 1e9:.3f}n {{{value}*vsup}}")
+            continue
+        count = round((grids[at] - at) / READ_STEP)
+        offsets = sorted({round(step * READ_STEP, 15) for step in range(count + 1)} | {EDGE})
+        for offset in offsets:
+            level = before + (value - before) * min(offset / EDGE, 1.0)
+            points.append(f"{(at + offset) * 1e9:.3f}n {{{level:.4g}*vsup}}")
     return " ".join(points)
 
 
@@ -90,25 +98,16 @@ def marks(cycles, period):
     return " ".join(f"{name}={(rise(index, period) - period / 4) * 1e9:.3f}n" for name, index in names.items())
 
 
-def read_grid(index, period):
-    """Clock points at its high level every READ_STEP, from its rising edge to a quarter period after it."""
-    start = rise(index, period) + EDGE
-    count = round((period / 4 - EDGE) / READ_STEP)
-    return [(start + step * READ_STEP, 1) for step in range(1, count + 1)]
-
-
 def sources(cycles, period, speed, access=False):
     """Clock and input sources, each through its source resistance into the macro's pin."""
-    timed = set(measured_reads(cycles).values()) if access else set()
     clock = [(0.0, 0)]
     for index in range(len(cycles)):
-        clock.append((rise(index, period), 1))
-        if index in timed:
-            clock += read_grid(index, period)
-        clock.append((rise(index, period) + period / 2, 0))
+        clock += [(rise(index, period), 1), (rise(index, period) + period / 2, 0)]
+    timed = measured_reads(cycles).values() if access else []
+    grids = {"clk": {rise(index, period): rise(index, period) + period / 4 for index in timed}}
     lines = [f"* {len(cycles)} cycles of {period * 1e9:g} ns, speed pin {speed}"]
     for pin, changes in [("clk", clock), *sorted(levels(cycles, period, speed).items())]:
-        lines.append(f"v{pin} {pin}_source 0 pwl({pwl(changes)})")
+        lines.append(f"v{pin} {pin}_source 0 pwl({pwl(changes, grids.get(pin))})")
         lines.append(f"r{pin} {pin}_source {pin} {SOURCE_OHMS}")
     lines.append(f".param {marks(cycles, period)}")
     if access:
