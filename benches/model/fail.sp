@@ -11,7 +11,7 @@
 * supply
 vsupply vdd 0 {vsup}
 
-.tran 10p {t_end} 0 20p
+.tran 10p {t_end} 0 40p
 
 .control
 run
