@@ -452,7 +452,7 @@ run of revision 09bdd24.
 .. figure:: read_waveforms.png
 
    A read at ss, 0 C, 1.62 V: clk, the word line, the sense pair, SAE and
-   dout.
+   dout, integrated by Gear with the step bound to 100 ps across the read.
 
 .. figure:: access_supply.png
 

@@ -401,6 +401,26 @@ Pattern benches over CI's CPU budget
    analysis time measured before. The low-voltage pattern uses the same file
    and was not compared on a slice of its own.
 
+Access set by the integration method
+   The access benches ran the trapezoidal rule with steps of 0.25 to 0.34 ns
+   across the dout edge, and dout rang 78 mV over and 86 mV under the supply.
+   References at ss, 0 C bound the step to 10 ps, one over the whole run at
+   full speed (803 s) and one over each read in both modes (352 and 579 s);
+   bounds of 5 ps, or reltol=1e-4, moved them by 0.6 ps at most. Against them
+   the trapezoidal access was 49 ps slow at full speed and 305 ps slow at
+   1.3 V, and Gear at the same steps 29 and 146 ps. Tightening trtol, reltol
+   or chgtol over the whole run cost two to three times the CPU and still
+   missed 10 ps at 1.3 V. ``scripts/stimulus.py`` now gives the access and
+   model stimuli Gear and a point on clk every 100 ps from the start of each
+   timed read's rising edge to a quarter period after it, since ngspice lands
+   a step on every PWL point; without points on the ramp itself WL came 8 ps
+   early. With that setting the access at ss, 0 C is 3.110 ns (5.3 ps over the
+   reference) and 7.218 ns (3.6 ps over), and the model's macro run lands
+   within 7.6 ps of its own reference (runs of ``signoff sim`` at ss, 0 C
+   re-run in ngspice with only ``.tran`` and ``.option`` changed, outside CI).
+   An access run takes 110 s in place of 74 s at full speed and 151 s in place
+   of 93 s at 1.3 V, and a model macro run 96 to 106 s in place of 62 to 65 s.
+
 Pattern runs killed for memory
    Each pattern run holds about 3.1 GB, and CI runs six side by side on a
    machine with 23 GB. In the first whole ``.ci/run`` on a clean clone two
