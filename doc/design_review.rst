@@ -236,10 +236,18 @@ layout, and stand in ``signoff/pending`` until then.
      - Fix
      - Covered by
    * - W1
-     - W1_CASE
+     - The access bench at ss, 0 C took 0.25 to 0.34 ns steps across the dout
+       edge with the trapezoidal rule, and dout rang over and under the
+       supply; the access was 49 ps (full speed) and 305 ps (1.3 V) over a
+       reference with a 10 ps step.
      - a figure set by the time step
-     - W1_FIX
-     - W1_RUN
+     - Gear, with a point on clk every 100 ps across each timed read, lands
+       within 5.3 ps of the reference in both modes; tightening the reference
+       to 5 ps moved it by 0.6 ps. The read waveform is redrawn from such a
+       run.
+     - access, access_low and model at every corner; the reference runs at
+       ss, 0 C outside CI (Design notes, "Access set by the integration
+       method")
    * - W3
      - read_fail was P = Q(S / sqrt(sigma_off^2 + (S sigma_I / mu_I)^2)),
        close to Q(mu_I / sigma_I), the Gaussian chance that a cell's read
@@ -258,10 +266,17 @@ layout, and stand in ``signoff/pending`` until then.
        known beta found from both sides, and a read that never fails, which
        must fail the search
    * - W4
-     - W4_CASE
+     - The model's split was fitted between 0.1 and 0.6 V of drop while the
+       sensed node falls 0.8 to 1.2 V through a mux leg that stops following
+       the bitline; it was 16 to 18 % off the macro's at three corners, and no
+       row compared the two.
      - a row checks the wrong thing
-     - W4_FIX
-     - W4_RUN
+     - The read charge is measured through the mux leg at five drops up to
+       85 % of the supply, with the sensed node's own capacitance, and the
+       rows model_split_agreement and model_split_agreement_low hold the
+       model's split to the macro's within 15 %.
+     - model at every corner, 0 and 85 C, both modes;
+       ``tests/test_model.py`` and ``tests/test_model_bench.py``
    * - W6
      - The offset came from the schematic amplifier, while the drawn one
        coupled sae into sbl with 0.468 fF and into sblb with 0.230 fF, about
