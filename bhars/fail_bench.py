@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import os
 import re
 import subprocess
 import sys
@@ -347,7 +348,8 @@ def main(argv=None):
     try:
         folder = Path(environment("SIGNOFF_DIR"))
         vsup = float(environment("SIGNOFF_VDD"))
-        seed = int(environment("SIGNOFF_SEED"))
+        # A row without samples sets no seed; its draws then take the first sample's
+        seed = int(os.environ.get("SIGNOFF_SEED") or 1)
         netlist = Path(environment("SIGNOFF_NETLIST"))
         core = subcircuit(netlist.read_text(), "bhars_core")
 
