@@ -226,7 +226,7 @@ supply into 10 fF, for word 0 of the top row at bit 3, the bit farthest from
 the word line drivers, in a read that moves dout up and one that moves it down,
 and the slower is given. Every figure below is the whole macro in transistors
 with the drawn core extracted, as the model bench simulates it beside its
-estimate, in the ``signoff run`` of CI on revision 09bdd24. Full speed runs at
+estimate, in the ``signoff run`` of CI on revision c694c21. Full speed runs at
 the corner's supply, and the low-voltage mode at the corner's low supply.
 
 .. list-table:: Clock to dout, ns
@@ -241,45 +241,47 @@ the corner's supply, and the low-voltage mode at the corner's low supply.
      - Low-voltage, 0 C / 85 C
    * - tt
      - 1.8 V
-     - 2.09
-     - 2.20
+     - 2.04
+     - 2.17
      - 1.4 V
-     - 4.30 / 4.07
+     - 4.22 / 4.08
    * - ss
      - 1.62 V
-     - 3.16
-     - 3.09
+     - 3.11
+     - 3.19
      - 1.3 V
-     - 7.37 / 6.58
+     - 7.21 / 6.51
    * - ff
      - 1.98 V
-     - 1.52
-     - 1.65
+     - 1.50
+     - 1.63
      - 1.5 V
-     - 2.86 / 2.94
+     - 2.79 / 2.85
    * - sf
      - 1.62 V
-     - 2.60
-     - 2.58
+     - 2.55
+     - 2.54
      - 1.3 V
-     - 5.38 / 4.76
+     - 5.40 / 4.69
    * - fs
      - 1.62 V
-     - 2.72
-     - 2.78
+     - 2.59
+     - 2.74
      - 1.3 V
-     - 6.00 / 5.62
+     - 5.83 / 5.52
 
 The specification holds access to 5 ns at 1.62 V and 15 ns at 1.3 V at ss.
-The access benches of the same run give the same ss figures (3.16 ns and
-7.37 ns at 0 C).
+The access benches of the same run give the same ss figures (3.11 ns and
+7.21 ns at 0 C, 3.19 ns and 6.50 ns at 85 C).
 
 Electrical characteristics
 --------------------------
 
 Every figure below comes from the ``signoff run signoff/bhars.toml`` of a
-whole ``.ci/run`` on a clean clone of revision 09bdd24, which gave SIGNOFF
-PASS. The worst value over the row's corners, temperatures and samples is
+whole ``.ci/run`` on a clean clone of revision c694c21, in which every row
+passed (SIGNOFF OPEN, for one planted fault that no longer fails its row).
+The fs read-failure figure comes from ``signoff sim`` on revision 227ea75,
+because that run left it unmeasured. The worst value over the row's corners, temperatures and samples is
 given. "Extracted" means the whole macro with the drawn core extracted by Magic
 (capacitance only) in every bit group and the extracted cell in the other
 columns, the decoders, delay chain and controller as schematics. "Extracted
@@ -308,12 +310,12 @@ the same run.
      - extracted
    * - Clock to dout, full speed, 1.62 V
      - 5 ns
-     - 3.16 ns
+     - 3.19 ns
      - ss, 0 and 85 C
      - extracted
    * - Clock to dout, low-voltage mode, 1.3 V
      - 15 ns (goal 10 ns)
-     - 7.37 ns
+     - 7.21 ns
      - ss, 0 and 85 C
      - extracted
    * - Read static noise margin, 1.3 V, mean less 3 sigma of 30
@@ -333,41 +335,115 @@ the same run.
      - extracted cell
    * - Average power, 50 MHz of alternating reads and writes
      - 500 uW
-     - 249 uW
+     - 250 uW
      - tt, 1.8 V
      - extracted
    * - Weakest cell's bitline split at SAE, full speed
      - 200 mV
-     - 339.5 mV (pattern), 294.7 mV (model)
-     - sf
+     - 347.5 mV (pattern, ss), 348.4 mV (model, sf)
+     - every corner
      - extracted, model
    * - Weakest cell's bitline split at SAE, low-voltage mode
      - 200 mV
-     - 284.6 mV (pattern, ss), 299.6 mV (model, sf)
+     - 289.3 mV (pattern, ss), 282.0 mV (model, sf)
      - every corner
      - extracted, model
    * - Model against the macro on access time, each mode
      - 15 %
-     - 6.3 %
-     - fs, 0 C (every corner, 0 and 85 C)
+     - 3.2 %
+     - ff, 0 C (every corner, 0 and 85 C)
      - model
-   * - Read failure probability, 1.3 V (goal)
+   * - Model's split at SAE against the macro's, each mode
+     - 15 %
+     - 8.0 %
+     - fs, 85 C, low-voltage mode (every corner, 0 and 85 C)
+     - model
+   * - Read failure probability per bit per read, 1.3 V (goal)
      - 1e-9
-     - 5.6e-11
-     - ss, 0 and 85 C, 3 mismatch samples
-     - model
+     - 2.9e-19 (ss), 1.2e-16 (fs)
+     - ss, 0 and 85 C; fs, 0 C
+     - most probable failure point
    * - Cell area, bounding box
      - reported
      - 23.37 um2
      - drawn cell
      - layout
 
-The weakest cell reads with its mean read current less 3 sigma. The read
-failure figure takes the sense amplifier's offset sigma (13.7 to 15.9 mV)
-from 64 amplifiers and the read-current spread (sigma 3.8 to 5.5 uA on a mean
-of 33 to 36 uA) from 64 cells in one netlist, each its own mismatch draw. It
-varies by orders of magnitude between the three samples, because each sample
-draws its own chain delay, offset and current spread.
+The weakest cell reads with its mean read current less 3 sigma.
+
+The read-failure figure is the probability that one read of one bit resolves
+the wrong way at 1.3 V in the low-voltage mode. It is found on the extracted
+core with the kit's own mismatch switched off. Each of the eight devices that
+decide a read has a DC source in series with its gate, which shifts its
+threshold in units of its sigma from the kit's mismatch formula for its drawn
+fingers:
+
+.. list-table:: Devices of the read and their threshold sigma
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Device
+     - Drawn
+     - Sigma
+   * - Selected cell's read access
+     - 0.64 / 0.15 um
+     - 32.8 mV
+   * - Selected cell's read driver
+     - 0.42 / 0.15 um
+     - 55.4 mV
+   * - Amplifier's input pair, each side
+     - 2 x 0.5 / 0.5 um
+     - 9.5 mV
+   * - n latch, each side
+     - 2 x 0.75 / 0.3 um
+     - 9.7 mV
+   * - p latch, each side
+     - 2 x 0.5 / 0.3 um
+     - 10.7 mV
+
+A read fails when the amplifier's latch has not swung half the supply the right
+way 2 ns after SAE. The bench searches for the smallest shift vector, in
+sigma, at which a read of 0 fails and then one at which a read of 1 fails, so
+the drawn amplifier's own offset between the two is part of the figure. For
+the weaker of the two it gives Q(beta), checks it by importance sampling with
+16 draws around that point, and quotes the larger of Q(beta) and the 95 %
+upper bound of the sampling.
+
+.. list-table:: Read failure at 1.3 V, low-voltage mode
+   :header-rows: 1
+   :widths: 22 13 13 17 35
+
+   * - Corner
+     - beta, read of 0
+     - beta, read of 1
+     - Probability
+     - Importance sampling, read of 1
+   * - ss, 0 C
+     - 9.48
+     - 8.90
+     - 2.9e-19
+     - 2.4e-21 to 8.6e-20 over three seeds
+   * - ss, 85 C
+     - 10.64
+     - 9.97
+     - 3.0e-23
+     - 5.1e-26 to 1.2e-23 over three seeds
+   * - fs, 0 C
+     - 8.84
+     - 8.20
+     - 1.2e-16
+     - 3.9e-18 to 3.4e-17 over three seeds
+
+At the most probable point the read driver is 8 to 10 sigma weak (about 0.5 V
+of threshold) and every device of the amplifier stays within 1.7 sigma, so the
+read fails where the cell barely discharges its bitline. A read of 1 is the
+weaker at every corner, by 0.6 to 0.7 sigma. The search takes a few gradient steps
+from a fixed start, so beta is the smallest failing shift that it found, not
+a proven minimum, and 16 draws give an importance-sampling check that moves
+over an order of magnitude with its seed. The mismatch of the other devices
+(precharge, mux leg, decoders and the sense enable chain) is not part of the
+figure. The ss figures are from the CI run of revision c694c21 and the fs
+figures from ``signoff sim`` on revision 227ea75.
 
 Read margin beside a 6T-style cell
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -437,7 +513,7 @@ Plots
 
 The plots are drawn by ``make plots RUN=build/signoff/bhars`` from the folder
 of a signoff run (``scripts/datasheet_plots.py``). Those below come from the CI
-run of revision 09bdd24.
+run of revision c694c21.
 
 .. figure:: butterfly.png
 

@@ -636,3 +636,24 @@ CI time with the model and the flow
    over the 240 that two cores hold in 120 minutes: the ten pattern runs are
    about 275 of them, the ten model runs about 60 and the six ``model_fail``
    runs about 29. This budget stays unmet.
+
+Read-failure row at fs left unmeasured
+   In the CI run of revision c694c21 the read_fail_fs row came out as not
+   measured: it takes no mismatch samples, so signoff sets no
+   ``SIGNOFF_SEED``, and the read-failure bench stopped on the missing seed.
+   As a stretch row it did not fail the run. The bench now gives the
+   importance-sampling draws the first sample's seed where none is set, and
+   ``signoff sim signoff/bhars.toml model_fail --corner fs --at temp=0`` on
+   revision 227ea75 gave 1.2e-16 (beta 8.20), about 4 CPU-minutes a run.
+
+CI time with the repairs of the fourth review
+   The whole ``.ci/run`` on a clean clone of revision c694c21 took 4,127 s
+   (68.8 minutes) with 6 jobs, set by the cores (23.6 GB available at the
+   start). ``signoff run signoff/bhars.toml`` took 4,116 s and 398
+   CPU-minutes, its largest process 3.3 GB, and ``signoff/bhars_core.toml``
+   89 s and 2 beside it, 401 CPU-minutes in all against 402 for revision
+   09bdd24. Gear and the read step bound added about 16 CPU-minutes to the
+   access and model runs and the model's five-drop read charge about 6,
+   while the seven read-failure runs of about 3.7 CPU-minutes each replaced
+   six runs of about 5. The fs read-failure run did not simulate in that run,
+   so the next will hold about 4 more.

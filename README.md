@@ -90,38 +90,49 @@ slow and fast corners with a 5 % derate, and times it with OpenSTA.
 ## Results
 
 Every figure below comes from one run: `signoff run signoff/bhars.toml` in a
-whole `.ci/run` on a clean clone of revision 09bdd24 (2026-12-25). "Extracted" means that the run simulated the drawn core
+whole `.ci/run` on a clean clone of revision c694c21 (2026-12-25), except the
+read_fail_fs row. That run gave the read-failure bench no seed at fs, where the
+row takes no samples, and the bench stopped, so the row was left unmeasured as a
+stretch row; its figure comes from `signoff sim signoff/bhars.toml model_fail
+--corner fs --at temp=0` on revision 227ea75, which gives the bench the first
+sample's seed there. "Extracted" means that the run simulated the drawn core
 extracted by Magic (capacitance only) in each bit group and the extracted cell
 in every other column, with the decoders, delay chain and controller as
 schematics; "extracted cell" means a bench of one cell or column with the
 drawn cell extracted. The worst value over the run's corners, temperatures and
-samples is given. The run gave SIGNOFF PASS, so `signoff/pending` holds no row of
-the specification. It holds two items of the project's own: the budget of CI's
-CPU-minutes, which that run missed (402 against 240), and two controller
-outputs whose slews exceed the SDC's limit in the flow's low-voltage timing.
+samples is given. Every row passed, and the run gave SIGNOFF OPEN, because the
+planted fault that draws the sense enable chain's loads at minimum length no
+longer fails split_fs_hot once the model's split follows the macro's; that
+fault stands in `signoff/pending` as a listed miss. The list also holds items of
+the project's own: the budget of CI's CPU-minutes, which that run missed (401
+against 240), two controller outputs whose slews exceed the SDC's limit in the
+flow's low-voltage timing, and the routed controller's netlist and setup and
+hold, which go with the whole macro's layout.
 
 | Row | Limit | Result | Netlist | Bench and corners |
 |---|---|---|---|---|
 | function_tt: pattern errors, full speed | 0 | 0 | extracted | pattern, tt |
 | function: pattern errors, full speed | 0 | 0 at tt, ss, ff, sf, fs | extracted | pattern, each corner |
 | half_select_flips, half_select_rise | 0, 25 % | 0, 0.51 % (ff) | extracted | pattern, each corner |
-| weakest-cell split at SAE (own check) | 200 mV | 339.5 mV (sf) | extracted | pattern, each corner |
+| weakest-cell split at SAE (own check) | 200 mV | 347.5 mV (ss) | extracted | pattern, each corner |
 | function_low: pattern errors, low-voltage mode | 0 | 0 at tt, ss, ff, sf, fs | extracted | pattern_low, each corner |
 | half_select_flips_low, half_select_rise_low | 0, 25 % | 0, 0.42 % (ff) | extracted | pattern_low, each corner |
-| weakest-cell split at SAE, low-voltage mode (own check) | 200 mV | 284.6 mV (ss) | extracted | pattern_low, each corner |
-| access_1v62, ss, 0 and 85 C | 5 ns | 3.16 ns (0 C) | extracted | access, ss |
-| access_1v3, ss, 1.3 V, 0 and 85 C | 15 ns (stretch 10) | 7.37 ns (0 C) | extracted | access_low, ss |
+| weakest-cell split at SAE, low-voltage mode (own check) | 200 mV | 289.3 mV (ss) | extracted | pattern_low, each corner |
+| access_1v62, ss, 0 and 85 C | 5 ns | 3.19 ns (85 C) | extracted | access, ss |
+| access_1v3, ss, 1.3 V, 0 and 85 C | 15 ns (stretch 10) | 7.21 ns (0 C) | extracted | access_low, ss |
 | rsnm, 1.3 V, mean - 3 sigma of 30 | 120 mV | 293.8 mV (sf, 0 C) | extracted cell | rsnm, every corner, 0 and 85 C |
 | write_margin, ss, 1.3 V, 0 C, mean - 3 sigma of 30 | 150 mV | 307.2 mV | extracted cell | wm, ss |
 | standby_leakage, ff, 85 C, 1.98 V | 2 uA | 0.019 uA | extracted cell | leakage, ff |
-| power, tt, 50 MHz | 500 uW | 249 uW | extracted | power, tt |
+| power, tt, 50 MHz | 500 uW | 250 uW | extracted | power, tt |
 | cell_area (reported) | none | 23.37 um2 (bounding box) | drawn cell | LVS of bhars_cell |
 | walk_tt: seven-address walk errors | 0 | 0 | extracted | walk, tt |
-| model_agreement: model against the macro's access, full speed | 15 % | 6.3 % (fs, 0 C) | extracted | model, every corner, 0 and 85 C |
-| model_agreement_low: the same, low-voltage mode | 15 % | 6.3 % (fs, 0 C) | extracted | model, every corner, 0 and 85 C |
-| model_split, model_split_low: model's weakest-cell split at SAE (own rows) | 200 mV | 294.7 mV, 299.6 mV (sf, 0 C) | extracted | model, every corner, 0 and 85 C |
-| split_fs_hot: the same alone, full speed (own row) | 200 mV | 314.5 mV | extracted | split, fs, 85 C |
-| read_fail (stretch): model's read-failure probability, 1.3 V | 1e-9 | 5.6e-11 (0 C, sample 1) | extracted | model_fail, ss, 0 and 85 C, 3 samples |
+| model_agreement: model against the macro's access, full speed | 15 % | 3.2 % (ff, 0 C) | extracted | model, every corner, 0 and 85 C |
+| model_agreement_low: the same, low-voltage mode | 15 % | 2.7 % (fs, 0 C) | extracted | model, every corner, 0 and 85 C |
+| model_split, model_split_low: model's weakest-cell split at SAE (own rows) | 200 mV | 348.4 mV, 282.0 mV (sf, 0 C) | extracted | model, every corner, 0 and 85 C |
+| model_split_agreement, model_split_agreement_low: model's split against the macro's at SAE (own rows) | 15 % | 4.7 % (fs, 0 C), 8.0 % (fs, 85 C) | extracted | model, every corner, 0 and 85 C |
+| split_fs_hot: the same alone, full speed (own row) | 200 mV | 443.2 mV | extracted | split, fs, 85 C |
+| read_fail (stretch): read-failure probability per bit per read, 1.3 V | 1e-9 | 2.9e-19 (0 C, beta 8.90) | extracted | model_fail, ss, 0 and 85 C, 3 samples |
+| read_fail_fs (stretch, own row): the same at fs | 1e-9 | 1.2e-16 (beta 8.20) | extracted | model_fail, fs, 0 C, `signoff sim` on revision 227ea75 |
 | rsnm_openram_dp (reported): kit's OpenRAM dual-port cell, same bench | none | 80.4 mV (sf, 85 C) | schematic | rsnm_dp, every corner, 0 and 85 C |
 | logic_bench, logic_reset: failures, unknown outputs | 0, 0 | 0, 0 | RTL and gate netlist | logic, Icarus |
 | flow_route, flow_setup, flow_hold, flow_derate | 0, 0 ns, 0 ns, 5 % | 0, 1.396 ns, 0.253 ns, 5 % | routed controller | flow, slow and fast |
@@ -132,8 +143,9 @@ there; the leg is now a low-threshold PMOS pair (design notes, weakest split
 short at ss, 1.3 V). On the schematic, before the
 core was drawn, the access rows gave 2.51 ns and 6.18 ns at ss. Drawing the
 core added its wiring to the sense amplifier (design notes, access slower on
-the extracted core). The access figure also moves with the simulator's time
-step by about 0.1 ns. `doc/crossings.rst` gives each block's shortest bench at
+the extracted core). The access benches integrate by Gear with the step bound
+to 100 ps across each timed read, within 5.3 ps of a reference with a 10 ps
+step at ss, 0 C (design notes, access set by the integration method). `doc/crossings.rst` gives each block's shortest bench at
 the crossings of the specification's ranges.
 
 ## Use
