@@ -331,6 +331,9 @@ class Bench:
             core = f"xcore_s{group}_{index}"
             swing = raw.vector(vectors, f"{core}.xsa_outl") - raw.vector(vectors, f"{core}.xsa_outr")
             margins.append(self.margin(time, swing if data == 0 else -swing, self.last_sae))
+
+        # end later runs soon after the decision, since no shift moves SAE
+        self.end = min(self.end, self.last_sae + self.decide + 0.3e-9)
         return margins
 
 
@@ -378,7 +381,6 @@ def main(argv=None):
                 print(f"model_fail: run {bench.runs}, reads of {data} at "
                       + ", ".join(f"{numpy.linalg.norm(point):.2f}" for point in points) + " sigma: margins "
                       + ", ".join(f"{margin:+.3f}" for margin in margins), flush=True)
-                bench.end = min(bench.end, bench.last_sae + DECIDE + 0.3e-9)
                 return [failure.Outcome(margin < 0, margin) for margin in margins]
             return evaluate
 

@@ -121,9 +121,10 @@ def most_probable_point(evaluate, start, search=Search(), near=None):
     """Smallest normalised shift vector at which the read resolves the wrong way.
 
     Without `near`, a ray along `start` is scanned out to the search's reach,
-    and again about the crossing it finds; with `near`, the ray through `near` is scanned about its length. Each step
-    linearises the margin g at the point x, turns to the nearest point of
-    g + grad(g).(y - x) = 0 (HL-RF) and finds the crossing along that ray, so
+    and again about the crossing it finds; with `near`, the ray through `near`
+    is scanned about its length. Each step linearises the margin g at the
+    point x, turns to the nearest point of g + grad(g).(y - x) = 0 (HL-RF)
+    and finds the crossing along that ray, so
     every point and the returned beta are crossings the circuit shows. The
     gradient is taken at the last right read before each crossing, where the
     margin still follows the input.
