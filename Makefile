@@ -54,7 +54,7 @@ pattern: ctrl layout
 	$(SIGNOFF) sim signoff/bhars.toml pattern --corner $(CORNER) --out build/pattern
 
 # Drawn core, GDS under build/gds
-layout: requirements
+layout: requirements $(wildcard layout/*.py)
 	$(PYTHON) scripts/layout.py build/gds
 
 # Picture of the drawn core, committed

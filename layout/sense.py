@@ -1,14 +1,11 @@
 # BHARS sense amplifier layout
 
-import sys
 from collections import Counter
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import gdstk
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from layout_devices import Box, CUT, cut_centres, poly_contact, port, rect, snap, square, via1  # noqa: E402
+from layout.devices import Box, CUT, cut_centres, poly_contact, port, rect, snap, square, via1
 
 NAME = "bhars_sense"
 PORTS = ("sbl", "sblb", "sae", "dout", "vdd", "vss")
@@ -553,7 +550,7 @@ def draw_sense(lib):
 
 
 def layer(cell, number, x0, y0, x1, y1):
-    """Draw a rectangle on a layer that layout_devices does not name."""
+    """Draw a rectangle on a layer that layout.devices does not name."""
     cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=number[0], datatype=number[1]))
 
 
@@ -570,19 +567,3 @@ def group(drops):
         found.setdefault(net, []).append(x)
     return found
 
-
-def main():
-    folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
-    folder.mkdir(parents=True, exist_ok=True)
-    lib = gdstk.Library(unit=1e-6, precision=1e-9)
-    cell, pins = draw_sense(lib)
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"{NAME}: {x1 - x0:.3f} x {y1 - y0:.3f} um")
-    for name, pin in pins.items():
-        print(f"  {name}: {pin}")
-    lib.write_gds(folder / f"{NAME}.gds")
-    print(f"wrote {folder / (NAME + '.gds')}")
-
-
-if __name__ == "__main__":
-    main()

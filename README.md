@@ -36,7 +36,8 @@ latches open only then.
 
 ## Drawn core
 
-`scripts/layout.py` draws the 12T cell and the core column of each bit group
+`scripts/layout.py` runs the drawing scripts under `layout/`, which draw the
+12T cell and the core column of each bit group
 with gdstk: sixteen cells, mirrored in pairs so that neighbours share contacts
 and wells, then precharge, write driver and mux leg (its low-threshold pfets
 under LVTN) at the column's pitch, and
