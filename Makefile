@@ -10,13 +10,24 @@ export TMPDIR := /tmp
 
 all: ctrl
 
-# Controller netlist
-ctrl: build/bhars_ctrl.spice
+# Controller: the yosys netlist for the logic bench, and the routed netlist of
+# the stock flow, which every bench simulates and the macro places
+FLOW_RESULTS := build/flow/results/sky130hd/bhars_ctrl/base
+FLOW_CORES ?= 2
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-build/bhars_ctrl.spice: rtl/bhars_ctrl.sv scripts/synth_ctrl.tcl scripts/ctrl_spice.py
+ctrl: build/bhars_ctrl.v build/bhars_ctrl.spice
+
+build/bhars_ctrl.v: rtl/bhars_ctrl.sv scripts/synth_ctrl.tcl
 	mkdir -p build
 	yosys -q -c scripts/synth_ctrl.tcl -l build/bhars_ctrl.yosys.log
-	$(PYTHON) scripts/ctrl_spice.py build/bhars_ctrl.json $@
+
+$(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.gds: rtl/bhars_ctrl.sv $(wildcard flow/*) scripts/flow.sh
+	SIGNOFF_DIR=$(CURDIR)/build/flow NUM_CORES=$(FLOW_CORES) scripts/flow.sh
+
+build/bhars_ctrl.spice: $(FLOW_RESULTS)/6_final.v scripts/ctrl_spice.py
+	yosys -q -p "read_liberty -lib $(LIBERTY); read_verilog $<; hierarchy -top bhars_ctrl; write_json build/bhars_ctrl_routed.json"
+	$(PYTHON) scripts/ctrl_spice.py build/bhars_ctrl_routed.json $@ "stock flow, scripts/flow.sh"
 
 # OpenRAM dual-port half cells from the kit, for the rsnm_dp bench
 dp_half: build/spice/openram_dp_half.spice
@@ -75,8 +86,7 @@ setup-hold: ctrl
 	$(PYTHON) scripts/setup_hold.py
 
 # Controller through the stock OpenROAD flow, routed and timed
-flow:
-	scripts/flow.sh
+flow: $(FLOW_RESULTS)/6_final.v
 
 # Sign-off, every configuration
 signoff: ctrl layout dp_half

@@ -21,9 +21,12 @@ export FAST_LIB_FILES = $(CELL_LIBRARY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export LOW_VOLTAGE_LIB_FILES = $(CELL_LIBRARY)/sky130_fd_sc_hd__ss_n40C_1v28.lib
 
 # Floorplan
-export DIE_AREA = 0 0 80 80
-export CORE_AREA = 5.52 5.44 74.52 73.44
-export PLACE_DENSITY = 0.35
+# A tall, narrow block that sits at the macro's left edge, its height that of
+# the array and its periphery
+export DIE_AREA = 0 0 36 100
+export CORE_AREA = 2.76 2.72 33.12 97.92
+export PLACE_DENSITY = 0.45
+export IO_CONSTRAINTS = $(PROJECT_ROOT)/flow/pins.tcl
 
 # Repair and routing
 # Port buffers are plain buffers. The default choice was a delay buffer, which
@@ -31,6 +34,9 @@ export PLACE_DENSITY = 0.35
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 export HOLD_SLACK_MARGIN = 0.1
 export OR_SEED = 7
+
+# Array enable drivers, upsized after placement for the low-voltage mode
+export POST_RESIZE_TCL = $(PROJECT_ROOT)/flow/enables.tcl
 
 # Build the clock tree on the latch gate net alone
 # Traced from clk, the tree also ran through the precharge and word line gates,
