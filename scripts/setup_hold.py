@@ -37,14 +37,14 @@ name = "setup_hold_macro"
 deck = "benches/setup_hold_macro.sp"
 """
 
-# Corner, mode and the bisection bracket in ns (fail side, pass side)
-RUNS = [
-    ("ss", "full", (-1.0, 1.5)),
-    ("ss", "low", (-2.0, 3.0)),
-    ("ff", "full", (-1.0, 1.5)),
-    ("ff", "low", (-2.0, 3.0)),
-]
-TEMPS = {"ss": 0, "ff": 85}
+# Every corner at 0 and 85 C in each mode, with the bisection bracket in ns
+# (fail side, pass side)
+BRACKETS = {"full": (-1.0, 1.5), "low": (-2.0, 3.0)}
+RUNS = [(corner, temp, mode, BRACKETS[mode])
+        for corner in ("ss", "ff", "fs", "sf", "tt") for mode in ("full", "low") for temp in (0, 85)]
+
+# A figure at 85 C is first bracketed this far either side of the same figure at 0 C
+SEED_NS = 0.1
 
 # Pins that the bench can move, by its pin code
 PINS = [("addr2", 0), ("addr0", 1), ("din0", 2), ("we", 3), ("en", 4)]
@@ -109,15 +109,15 @@ def simulate(config, bench, corner, settings, out):
 # Setup and hold
 
 def case_name(case):
-    corner, mode, pin, rising, figure = case
-    return f"{corner}_{mode}_{pin}_{'rise' if rising else 'fall'}_{figure}"
+    corner, temp, mode, pin, rising, figure = case
+    return f"{corner}_{temp}c_{mode}_{pin}_{'rise' if rising else 'fall'}_{figure}"
 
 
 def try_offset(config, case, offset_ns, count):
-    corner, mode, pin, rising, figure = case
+    corner, temp, mode, pin, rising, figure = case
     code = dict(PINS)[pin]
     settings = {
-        "temp": TEMPS[corner],
+        "temp": temp,
         "low": 1 if mode == "low" else 0,
         "hold": 1 if figure == "hold" else 0,
         "pin": code,
@@ -183,17 +183,30 @@ def bisect(config, case, bracket):
 def measure_timing(config, limits, jobs, match=None):
     corners = {corner["name"]: corner for corner in limits["corner"]}
     cases = []
-    for corner, mode, bracket in RUNS:
+    for corner, temp, mode, bracket in RUNS:
         for pin, _ in PINS:
             for rising in (True, False):
                 for figure in ("setup", "hold"):
-                    case = (corner, mode, pin, rising, figure)
+                    case = (corner, temp, mode, pin, rising, figure)
                     if match is None or re.search(match, case_name(case)):
                         cases.append((case, bracket))
     say(f"setup and hold: {len(cases)} figures, {jobs} at a time")
 
+    # take up figures that an earlier, stopped run closed
+    finished = {} if match is not None else earlier(cases)
+    if finished:
+        say(f"setup and hold: {len(finished)} figures closed by an earlier run are kept")
+
     def work(item):
         case, bracket = item
+        if case in finished:
+            return case, finished[case]
+
+        # bracket a hot figure around the cold one where that is known
+        corner, temp, mode, pin, rising, figure = case
+        cold = finished.get((corner, 0, mode, pin, rising, figure))
+        if temp != 0 and cold and cold["status"] == "closed":
+            bracket = (round(cold["fail_ns"] - SEED_NS, 4), round(cold["pass_ns"] + SEED_NS, 4))
         try:
             result = bisect(config, case, bracket)
         except RunError as error:
@@ -202,22 +215,54 @@ def measure_timing(config, limits, jobs, match=None):
                       "runs": 0, "error": str(error)}
         say(f"{case_name(case)}: {result['status']}, pass {result['pass_ns']} ns, "
             f"fail {result['fail_ns']} ns, {result['runs']} runs")
+
+        # keep what is finished, so that a stopped run still leaves its figures
+        with print_lock:
+            finished[case] = result
+            if match is None:
+                write_csv(TIMING_CSV, table(corners, [(done, finished[done]) for done, _ in cases
+                                                      if done in finished]), quiet=True)
         return case, result
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(work, cases))
 
+    if match is not None:
+        return [case for case, result in results if result["status"] != "closed"]
+    rows = table(corners, results)
+    write_csv(TIMING_CSV, rows)
+    return [row for row in rows if row["status"] != "closed"]
+
+
+def earlier(cases):
+    """Closed figures of the CSV that match the cases, keyed like them."""
+    if not TIMING_CSV.exists():
+        return {}
+    with open(TIMING_CSV) as handle:
+        rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
+    wanted = {(corner, str(temp), mode, pin, "rise" if rising else "fall", figure):
+              (corner, temp, mode, pin, rising, figure)
+              for (corner, temp, mode, pin, rising, figure), _ in cases}
+    found = {}
+    for row in rows:
+        key = (row["corner"], row["temp_c"], row["mode"], row["pin"], row["edge"], row["figure"])
+        if key in wanted and row["status"] == "closed":
+            found[wanted[key]] = {"status": "closed", "fail_ns": float(row["fail_offset_ns"]),
+                                  "pass_ns": float(row["pass_offset_ns"]),
+                                  "pins_ns": float(row["ns"]), "runs": int(row["runs"])}
+    return found
+
+
+def table(corners, results):
     rows = []
-    for (corner, mode, pin, rising, figure), result in results:
-        if match is not None:
-            continue
+    for (corner, temp, mode, pin, rising, figure), result in results:
         supply = corners[corner]["vdd"] if mode == "full" else corners[corner]["params"]["vlow"]
         rows.append({
             "figure": figure,
             "pin": pin,
             "edge": "rise" if rising else "fall",
             "corner": corner,
-            "temp_c": TEMPS[corner],
+            "temp_c": temp,
             "mode": mode,
             "supply_v": supply,
             "ns": fmt(result["pins_ns"]),
@@ -226,19 +271,17 @@ def measure_timing(config, limits, jobs, match=None):
             "runs": result["runs"],
             "status": result["status"],
         })
-    if match is not None:
-        return [case for case, result in results if result["status"] != "closed"]
-    write_csv(TIMING_CSV, rows)
-    return [row for row in rows if row["status"] != "closed"]
+    return rows
 
 
-def write_csv(path, rows):
+def write_csv(path, rows, quiet=False):
     with open(path, "w", newline="") as handle:
         handle.write(HEADER + "\n")
         writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
         writer.writeheader()
         writer.writerows(rows)
-    say(f"wrote {path.relative_to(ROOT)}")
+    if not quiet:
+        say(f"wrote {path.relative_to(ROOT)}")
 
 
 def fmt(value):
@@ -279,8 +322,8 @@ def confirm_on_macro(config):
     with open(TIMING_CSV) as handle:
         rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
     row = next((row for row in rows if (row["figure"], row["pin"], row["edge"], row["corner"],
-                                        row["mode"]) == ("setup", "din0", "rise", "ss", "full")),
-               None)
+                                        row["temp_c"], row["mode"])
+                == ("setup", "din0", "rise", "ss", "0", "full")), None)
     if row is None or row["status"] != "closed":
         raise RunError("no closed din0 rising setup at ss full speed in the CSV")
     inside = float(row["pass_offset_ns"]) + MACRO_MARGIN_NS
@@ -292,7 +335,7 @@ def confirm_on_macro(config):
     out = WORK / "macro"
     command = [SIGNOFF, "sim", str(config.relative_to(ROOT)), "setup_hold_macro",
                "--corner", "ss", "-j", "1", "--out", str(out.relative_to(ROOT)),
-               "--at", f"temp={TEMPS['ss']}",
+               "--at", "temp=0",
                "--at", f"offset={inside * 1000:.1f}p,{outside * 1000:.1f}p"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
