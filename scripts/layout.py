@@ -9,6 +9,7 @@ import gdstk
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from layout.cell import HEIGHT, WIDTH, draw_cell, label_cell  # noqa: E402
 from layout.core import draw_core  # noqa: E402
+from layout.row_decoder import draw_row_decoder  # noqa: E402
 from layout.sense import draw_sense  # noqa: E402
 
 
@@ -35,6 +36,10 @@ def main():
     body = draw_cell(lib, "bhars_bitcell")
     sense, pins = draw_sense(lib)
     write(lib, draw_core(lib, body, sense, pins), folder)
+
+    # row decoder in macro coordinates
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    write(lib, draw_row_decoder(lib), folder)
 
 
 if __name__ == "__main__":
