@@ -161,7 +161,7 @@ def draw_wl_driver(cell):
     contact = snap(last + 0.65)
     # Driver pfet as four fingers of 0.875 um (3.5 um), which fits the row; nfet 1.5 um.
     driver = draw_driver(cell, snap(last + 1.2), 4, 1.5, 0.875, contact)
-    rect(cell, "li1", nand["out"] - 0.085, GATE_ROW - 0.085, contact + 0.085, GATE_ROW + 0.085)
+    rect(cell, "li1", nand["out"] - 0.085, GATE_ROW - 0.165, contact + 0.085, GATE_ROW + 0.165)
     rect(cell, "npc", MAIN_GATE - 0.11, GATE_ROW - 0.185, contact + 0.185, GATE_ROW + 0.185)
     implant_and_well(cell, (nand, driver))
     x, y = driver["out"]
@@ -176,7 +176,7 @@ def draw_predecoder(cell):
     last = snap(LEFT_GATE + NAND_PITCH)
     contact = snap(last + 0.65)
     driver = draw_driver(cell, snap(last + 1.2), 2, 0.84, 0.84, contact)
-    rect(cell, "li1", nand["out"] - 0.085, GATE_ROW - 0.085, contact + 0.085, GATE_ROW + 0.085)
+    rect(cell, "li1", nand["out"] - 0.085, GATE_ROW - 0.165, contact + 0.085, GATE_ROW + 0.165)
     rect(cell, "npc", LEFT_GATE - 0.11, GATE_ROW - 0.185, contact + 0.185, GATE_ROW + 0.185)
     implant_and_well(cell, (nand, driver))
     return driver["out"]
@@ -202,6 +202,10 @@ def draw_frame(cell):
     start, end = snap(LEFT_GATE - 0.3), -1.35
     tap(cell, "p", start, -0.12, end, 0.12)
     tap(cell, "n", start, HEIGHT - 0.145, end, HEIGHT + 0.145)
+
+    # cover the last source columns, which land just past the taps' li1
+    for y in (0, HEIGHT):
+        rect(cell, "li1", end - 0.3, y - 0.085, end + 0.085, y + 0.085)
     rect(cell, "nwell", start - 0.2, WELL_BOTTOM, KEEP_OUT, HEIGHT)
 
 
