@@ -161,9 +161,11 @@ foreach selected 0 5 10 15 3 12
   let on = start + 2n
   let off = start + 9n
   let finish = start + 9.9n
+  let selected_peak = 0
   foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     meas tran peak max v(far$row) from=$&start to=$&finish
     if $row eq $selected
+      let selected_peak = peak
       if peak < high
         let errors = errors + 1
         echo cycle from $&start selected row $row reaches only $&peak
@@ -185,11 +187,15 @@ foreach selected 0 5 10 15 3 12
     let errors = errors + 1
     echo cycle from $&start rwl still at $&rwl_end
   end
-  meas tran t_wl when v(far$selected)=half rise=1 from=$&start
-  meas tran t_rwl when v(rwl)=half rise=1 from=$&start
-  let lag = abs(t_rwl - t_wl)
-  if lag > worst_lag
-    let worst_lag = lag
+  if selected_peak > half
+    if rwl_peak > half
+      meas tran t_wl when v(far$selected)=half rise=1 from=$&start
+      meas tran t_rwl when v(rwl)=half rise=1 from=$&start
+      let lag = abs(t_rwl - t_wl)
+      if lag > worst_lag
+        let worst_lag = lag
+      end
+    end
   end
   let start = start + 10n
 end
