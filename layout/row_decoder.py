@@ -26,16 +26,17 @@ KEEP_OUT = -1.0            # only met1 rails between here and the array
 
 # stage positions: first gate of each NAND
 MAIN_GATE = -5.2
-LEFT_GATE = -12.65
+LEFT_GATE = -11.2          # predecoder output pad 0.14 clear of the main rows' pb3 track
 
 # vertical met2 lines
-LINE_PITCH = 0.46
+LINE_PITCH = 0.4
 LINE_HALF = 0.13
 BUS = ["wl_en", "pa0", "pa1", "pa2", "pa3", "pb0", "pb1", "pb2", "pb3"]
-BUS_X = {net: snap(-5.8 - LINE_PITCH * i) for i, net in enumerate(BUS)}
+BUS_X = {net: snap(-5.6 - LINE_PITCH * i) for i, net in enumerate(BUS)}
 ADDRESS = ["row0_n", "row1_n", "row2_n", "row3_n", "row0", "row1", "row2", "row3"]
 ADDRESS_X = {net: snap(LEFT_GATE - 0.5 - LINE_PITCH * i) for i, net in enumerate(ADDRESS)}
-RWL_X = snap(min(ADDRESS_X.values()) - LINE_PITCH)
+# rwl kept 0.54 um clear of row3 to limit the coupling between them
+RWL_X = snap(min(ADDRESS_X.values()) - 0.8)
 LEFT_EDGE = snap(RWL_X - 0.3)
 VSS_STRAP_X = -1.45
 VDD_STRAP_X = -2.0
@@ -281,7 +282,7 @@ def draw_row_decoder(lib):
     spans = {}
 
     def drop(net, x, y):
-        via1(top, x, y, horizontal=True)
+        via1(top, x, y)
         low, high = spans.get(net, (y, y))
         spans[net] = (min(low, y), max(high, y))
 
@@ -314,8 +315,8 @@ def draw_row_decoder(lib):
     drop("wl_en", BUS_X["wl_en"], row_y(replica, TRACK_C))
     stub = BUS_X["pa0"]
     for local in (TRACK_B, GATE_ROW):
-        via1(top, stub, row_y(replica, local), horizontal=True)
-    via1(top, stub, row_y(replica, HEIGHT), horizontal=True)
+        via1(top, stub, row_y(replica, local))
+    via1(top, stub, row_y(replica, HEIGHT))
     line(top, stub, row_y(replica, TRACK_B) - 0.13, row_y(replica, HEIGHT) + 0.13)
 
     # bus and address lines; inputs reach down to the pins below row 0
