@@ -52,7 +52,7 @@ LOAD_GATES = (1.3, 1.9)    # two read-access gates a column, left edges from the
 
 
 def draw_nand(cell, first, inputs, wn, wp, track_left):
-    """Draw a static NAND, first gate nearest vss, with its input tracks running left; return its output column."""
+    """Draw a static NAND, first gate nearest vss, with its input tracks running left; return its output column and pfet extent."""
     gates = [snap(first + NAND_PITCH * i) for i in range(inputs)]
     last = gates[-1]
     left, right = snap(first - 0.3), snap(last + 0.625)
@@ -146,7 +146,7 @@ def strap(cell, points):
     rect(cell, "met1", points[0][0] - 0.115, y - 0.115, points[-1][0] + 0.115, y + 0.115)
 
 
-def implant_and_well(cell, stages):
+def cover_pfets(cell, stages):
     """Cover a row's pfets with one psdm island."""
     left = min(stage["p_left"] for stage in stages)
     right = max(stage["p_right"] for stage in stages)
@@ -164,7 +164,7 @@ def draw_wl_driver(cell):
     driver = draw_driver(cell, snap(last + 1.2), 4, 1.5, 0.875, contact)
     rect(cell, "li1", nand["out"] - 0.085, GATE_ROW - 0.165, contact + 0.085, GATE_ROW + 0.165)
     rect(cell, "npc", MAIN_GATE - 0.11, GATE_ROW - 0.185, contact + 0.185, GATE_ROW + 0.185)
-    implant_and_well(cell, (nand, driver))
+    cover_pfets(cell, (nand, driver))
     x, y = driver["out"]
     rect(cell, "met1", x - 0.115, OUTPUT_Y - 0.115, 0, OUTPUT_Y + 0.115)
     return driver["out"]
@@ -179,7 +179,7 @@ def draw_predecoder(cell):
     driver = draw_driver(cell, snap(last + 1.2), 2, 0.84, 0.84, contact)
     rect(cell, "li1", nand["out"] - 0.085, GATE_ROW - 0.165, contact + 0.085, GATE_ROW + 0.165)
     rect(cell, "npc", LEFT_GATE - 0.11, GATE_ROW - 0.185, contact + 0.185, GATE_ROW + 0.185)
-    implant_and_well(cell, (nand, driver))
+    cover_pfets(cell, (nand, driver))
     return driver["out"]
 
 
@@ -191,7 +191,7 @@ def draw_address_inverter(cell):
     driver = draw_driver(cell, first, 1, 0.42, 0.84, contact, met1_input=True)
     rect(cell, "met1", left, GATE_ROW - 0.115, contact + 0.115, GATE_ROW + 0.115)
     rect(cell, "npc", contact - 0.185, GATE_ROW - 0.185, contact + 0.185, GATE_ROW + 0.185)
-    implant_and_well(cell, (driver,))
+    cover_pfets(cell, (driver,))
     x, y = driver["out"]
     rect(cell, "met1", left, OUTPUT_Y - 0.115, x + 0.115, OUTPUT_Y + 0.115)
 
