@@ -2,13 +2,19 @@
 
 import gdstk
 
-from layout.cell import BLB_X, BL_X, CENTRE, HEIGHT, VDD_X, VSS_X, WIDTH, WORD_Y, WWL_X
+from layout.cell import BLB_X, BL_X, CENTRE, HEIGHT, VDD_X, WIDTH, WORD_Y, WWL_X
 from layout.devices import contact_column, poly_contact, port, rect, tap, via1
 
 ROWS = 16
 
 # mux legs to sense inputs, left leg first
 MUX_OUTPUTS = ("sbl", "sblb")
+
+# met1 tracks below the periphery that the mux legs drop to
+OUTPUT_LEVELS = {"sbl": -8.8, "sblb": -9.4}
+
+# per-column met1 lines stop short of the column's sides, so abutted columns keep them apart
+BREAK = 0.07
 
 
 def draw_rows(cell, body):
@@ -39,9 +45,9 @@ def draw_write_driver(cell):
     poly_contact(cell, WWL_X, -2.675, top="met2", horizontal=True, npc=False)
     rect(cell, "npc", 2.18, -2.86, 3.06, -1.54)
 
-    # din_n and din cross the whole pitch into the next columns, so BL and BLB see the same crossings
-    rect(cell, "met1", 0, -1.84, WIDTH, -1.61)
-    rect(cell, "met1", 0, -2.28, WIDTH, -2.05)
+    # din_n and din cross BL and BLB alike, so both see the same crossings
+    rect(cell, "met1", BREAK, -1.84, WIDTH - BREAK, -1.61)
+    rect(cell, "met1", BREAK, -2.28, WIDTH - BREAK, -2.05)
     rect(cell, "met2", WWL_X - 0.13, -2.675, WWL_X + 0.13, 0)
 
     # bitline ends to BL and BLB, source to the p-tap of row 0
@@ -60,6 +66,7 @@ def draw_precharge_mux(cell, outputs):
     tap(cell, "n", 0.5, -3.49, WIDTH - 0.5, -3.2)
     rect(cell, "met1", 0, -3.46, WIDTH, -3.23)
     via1(cell, VDD_X, -3.345)
+    rect(cell, "met2", VDD_X - 0.13, -3.345, VDD_X + 0.13, 0)
     rect(cell, "nwell", 0.3, -6.79, WIDTH - 0.3, -3.0)
     rect(cell, "psdm", 1.225, -6.715, WIDTH - 1.225, -3.675)
 
@@ -88,7 +95,7 @@ def draw_precharge_mux(cell, outputs):
     rect(cell, "poly", 1.65, -6.975, 3.59, -6.825)
     rect(cell, "lvtn", 1.47, -6.77, 3.77, -5.57)
     poly_contact(cell, CENTRE, -6.9, top="met1", horizontal=True)
-    rect(cell, "met1", 0, -7.015, WIDTH, -6.785)
+    rect(cell, "met1", BREAK, -7.015, WIDTH - BREAK, -6.785)
 
     # bitline contacts and their straps to BL and BLB
     for x, y0, y1, line in ((2.17, -4.64, -3.8, BL_X), (3.07, -4.64, -3.8, BLB_X),
@@ -107,3 +114,34 @@ def draw_precharge_mux(cell, outputs):
         via1(cell, x, -6.17)
         sources[net] = (x, -6.17)
     return sources
+
+
+def drop(cell, x, top, level):
+    """Run a met2 line down from top to a via onto the met1 track at level."""
+    via1(cell, x, level)
+    rect(cell, "met2", x - 0.13, level, x + 0.13, top)
+
+
+def label_periphery(cell, inputs):
+    port(cell, "wwl", "met2", WWL_X, HEIGHT / 2)
+    port(cell, "vss", "met1", 0.1, 0)
+    port(cell, "vdd", "met1", 0.1, HEIGHT)
+    port(cell, "din_n", "met1", 0.2, inputs["din_n"])
+    port(cell, "din", "met1", 0.2, inputs["din"])
+    port(cell, "pre_n", "met1", 0.1, -4.805)
+    port(cell, "col_n", "met1", 0.2, -6.9)
+
+
+def draw_column(lib, body):
+    """Draw bhars_column: sixteen cells and the periphery, its mux legs down on met2 to the sense tracks."""
+    column = lib.new_cell("bhars_column")
+    draw_rows(column, body)
+    inputs = draw_write_driver(column)
+    sources = draw_precharge_mux(column, MUX_OUTPUTS)
+    for net, (x, y) in sources.items():
+        drop(column, x, y, OUTPUT_LEVELS[net])
+        port(column, net, "met2", x, (y + OUTPUT_LEVELS[net]) / 2)
+    port(column, "bl", "met2", BL_X, HEIGHT / 2)
+    port(column, "blb", "met2", BLB_X, HEIGHT / 2)
+    label_periphery(column, inputs)
+    return column

@@ -2,8 +2,9 @@
 
 import gdstk
 
-from layout.cell import HEIGHT, VDD_X, VSS_X, WWL_X
-from layout.column import MUX_OUTPUTS, draw_precharge_mux, draw_rows, draw_write_driver
+from layout.cell import VDD_X, VSS_X
+from layout.column import (MUX_OUTPUTS, OUTPUT_LEVELS, draw_precharge_mux, draw_rows, draw_write_driver, drop,
+                           label_periphery)
 from layout.devices import port, rect, snap, via1
 
 
@@ -19,7 +20,7 @@ def draw_core(lib, body, sense, pins):
     sources["vdd"] = (VDD_X, 0)
 
     # sense amplifier below, its top pins reached over met1 tracks
-    tracks = {"vdd": -7.6, "vss": -8.2, "sbl": -8.8, "sblb": -9.4}
+    tracks = {"vdd": -7.6, "vss": -8.2, **OUTPUT_LEVELS}
     (left, bottom), (right, top) = sense.bounding_box()
     middle = (left + right) / 2
     near = max(pins[net].cx for net in tracks if pins[net].cx < middle)
@@ -37,20 +38,12 @@ def draw_core(lib, body, sense, pins):
         via1(core, x, level)
         source_x, source_y = sources[net]
         rect(core, "met1", min(x, source_x) - 0.15, level - 0.15, max(x, source_x) + 0.15, level + 0.15)
-        via1(core, source_x, level)
-        rect(core, "met2", source_x - 0.13, level, source_x + 0.13, source_y)
+        drop(core, source_x, source_y, level)
         if net in ("sbl", "sblb"):
             port(core, net, "met1", (x + source_x) / 2, level)
     for net in ("sae", "dout"):
         layer, x, y = pins[net]
         port(core, net, layer, origin[0] + x, origin[1] + y)
 
-    # other ports
-    port(core, "wwl", "met2", WWL_X, HEIGHT / 2)
-    port(core, "vss", "met1", 0.1, 0)
-    port(core, "vdd", "met1", 0.1, HEIGHT)
-    port(core, "din_n", "met1", 0.1, inputs["din_n"])
-    port(core, "din", "met1", 0.1, inputs["din"])
-    port(core, "pre_n", "met1", 0.1, -4.805)
-    port(core, "col_n", "met1", 0.1, -6.9)
+    label_periphery(core, inputs)
     return core

@@ -125,6 +125,20 @@ def via1(cell, x, y, horizontal=False):
     return {"met1": met1, "met2": met2}
 
 
+def via2(cell, x, y, narrow=False):
+    """Draw a met2-to-met3 via at (x, y); narrow keeps the met2 pad to 0.28 across."""
+    square(cell, "via2", x, y, 0.2)
+    half = 0.14 if narrow else 0.185
+    met2 = rect(cell, "met2", x - half, y - 0.185, x + half, y + 0.185)
+    return {"met2": met2, "met3": square(cell, "met3", x, y, 0.4)}
+
+
+def via3(cell, x, y):
+    """Draw a met3-to-met4 via at (x, y) with a met4 pad no taller than a 0.33 um line."""
+    square(cell, "via3", x, y, 0.2)
+    return {"met3": square(cell, "met3", x, y, 0.4), "met4": rect(cell, "met4", x - 0.2, y - 0.165, x + 0.2, y + 0.165)}
+
+
 def stack(cell, x, y, top="met2", horizontal=False):
     """Draw li1 up to met1 or met2 at (x, y); return the boxes drawn on each layer."""
     shapes = mcon(cell, x, y, horizontal)

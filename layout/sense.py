@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 import gdstk
 
-from layout.devices import Box, CUT, cut_centres, poly_contact, port, rect, snap, square, via1
+from layout.devices import Box, CUT, cut_centres, poly_contact, port, rect, snap, square, via1, via2
 
 NAME = "bhars_sense"
 PORTS = ("sbl", "sblb", "sae", "dout", "vdd", "vss")
@@ -22,8 +22,6 @@ TOP_PINS = ("sbl", "sblb", "vdd", "vss")
 LEFT_TRUNKS = ("sae", "vdd", "vss", "sbl")
 RIGHT_TRUNKS = ("dout", "vdd", "vss", "sblb")
 MIDDLE_TRUNKS = ("q", "outl", "dil", "tail", "dir", "outr", "qb")
-MET3 = (70, 20)
-VIA2 = (69, 44)
 MIDDLE_PITCH = 1.0
 MIDDLE_WIDTH = 0.3
 MIRROR = {"dil": "dir", "outl": "outr", "q": "qb", "sbl": "sblb"}
@@ -488,7 +486,7 @@ def draw_sense(lib):
         for low, high in zip(levels, levels[1:]):
             if high - low < 2 * TRACK_PITCH:
                 rect(cell, "met2", x - 0.185, low, x + 0.185, high)
-                layer(cell, MET3, x - 0.2, low, x + 0.2, high)
+                rect(cell, "met3", x - 0.2, low, x + 0.2, high)
 
     by_level = {}
     for channel, net, level, xs in tracks:
@@ -521,7 +519,7 @@ def draw_sense(lib):
             low = 0.0
         for x in xs:
             if net in middle:
-                layer(cell, MET3, x - MIDDLE_WIDTH / 2, low - 0.2, x + MIDDLE_WIDTH / 2, high + 0.2)
+                rect(cell, "met3", x - MIDDLE_WIDTH / 2, low - 0.2, x + MIDDLE_WIDTH / 2, high + 0.2)
             else:
                 rect(cell, "met1", x - TRUNK_WIDTH / 2, low, x + TRUNK_WIDTH / 2, high)
         x = xs[0]
@@ -536,7 +534,7 @@ def draw_sense(lib):
     for net, (low, high) in climbs.items():
         for side in (-1, 1):
             x = axis + side * RISERS[net]
-            layer(cell, MET3, x - MIDDLE_WIDTH / 2, low - 0.2, x + MIDDLE_WIDTH / 2, high + 0.2)
+            rect(cell, "met3", x - MIDDLE_WIDTH / 2, low - 0.2, x + MIDDLE_WIDTH / 2, high + 0.2)
 
     # nwell over the pfet rows, boundary
     pfets = [row for row in rows if row.kind == "p"]
@@ -547,18 +545,6 @@ def draw_sense(lib):
     rect(cell, "nwell", left_edge - 0.2, low - 0.2, right_edge + 0.2, high + 0.2)
     rect(cell, "boundary", 0, 0, width, height)
     return cell, pins
-
-
-def layer(cell, number, x0, y0, x1, y1):
-    """Draw a rectangle on a layer that layout.devices does not name."""
-    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=number[0], datatype=number[1]))
-
-
-def via2(cell, x, y):
-    """Draw a met2-to-met3 via at (x, y) with its met2 pad."""
-    layer(cell, VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    rect(cell, "met2", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
-    layer(cell, MET3, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
 def group(drops):

@@ -7,13 +7,18 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from layout.array import draw_array  # noqa: E402
 from layout.cell import HEIGHT, WIDTH, draw_cell, label_cell  # noqa: E402
+from layout.column import draw_column  # noqa: E402
 from layout.core import draw_core  # noqa: E402
 from layout.sense import draw_sense  # noqa: E402
 
 
-def write(lib, cell, folder):
+def write(cell, folder):
+    """Write cell and the cells below it, alone, to folder/NAME.gds."""
     path = folder / f"{cell.name}.gds"
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    lib.add(cell, *cell.dependencies(True))
     lib.write_gds(path)
     (x0, y0), (x1, y1) = cell.bounding_box()
     print(f"{cell.name}: {x1 - x0:.3f} x {y1 - y0:.3f} um, wrote {path}")
@@ -27,14 +32,18 @@ def main():
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = draw_cell(lib, "bhars_cell")
     label_cell(cell)
-    write(lib, cell, folder)
+    write(cell, folder)
     print(f"bhars_cell: {WIDTH * HEIGHT:.2f} um2")
 
-    # core with its own unlabelled copy of the cell
+    # core, column and array, sharing one unlabelled copy of the cell
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     body = draw_cell(lib, "bhars_bitcell")
     sense, pins = draw_sense(lib)
-    write(lib, draw_core(lib, body, sense, pins), folder)
+    core = draw_core(lib, body, sense, pins)
+    column = draw_column(lib, body)
+    write(core, folder)
+    write(column, folder)
+    write(draw_array(lib, core, column), folder)
 
 
 if __name__ == "__main__":
