@@ -3,8 +3,9 @@
 import gdstk
 
 from layout.cell import HEIGHT, WIDTH, WORD_Y, WWL_X
-from layout.column import OUTPUT_LEVELS, ROWS
-from layout.devices import port, rect, snap, via1, via2, via3
+from layout.column import MUX_OUTPUTS, MUX_X, OUTPUT_LEVELS, ROWS
+from layout.core import sense_origin
+from layout.devices import LAYERS, port, rect, snap, via1, via2, via3
 
 GROUPS = 4
 WORDS = 4
@@ -32,13 +33,12 @@ PIN_X = -2.75
 BUS_LEFT = -2.95
 DATA_PIN_X = (-3.6, -4.4)
 
-# sense amplifier pins in core coordinates, and the straps below the amplifiers
-SAE_X = -1.7
-DOUT_X = 16.27
-SUPPLY_X = {"vdd": (-0.5, 15.07), "vss": (0.1, 14.47)}
-SENSE_BOTTOM = -40.53
+# straps below the sense amplifiers: level and width
 STRAPS = {"sae": (-41.0, 0.4), "vdd": (-41.8, 0.6), "vss": (-42.7, 0.6)}
 DOUT_Y = -43.2
+
+# layers whose shapes stop short of a column's sides and must be bridged where columns abut
+BRIDGED = ("nwell", "nsdm")
 
 
 def landing(cell, x, y):
@@ -55,12 +55,39 @@ def word_y(row):
     return snap((row + 1) * HEIGHT - WORD_Y if row % 2 else row * HEIGHT + WORD_Y)
 
 
-def horizontal(cell, layer, x0, x1, y, width):
-    rect(cell, layer, min(x0, x1), y - width / 2, max(x0, x1), y + width / 2)
+def horizontal(cell, layer, x0, x1, y, width, ends=0.0):
+    rect(cell, layer, min(x0, x1) - ends, y - width / 2, max(x0, x1) + ends, y + width / 2)
 
 
-def vertical(cell, layer, x, y0, y1, width):
-    rect(cell, layer, x - width / 2, min(y0, y1), x + width / 2, max(y0, y1))
+def vertical(cell, layer, x, y0, y1, width, ends=0.0):
+    rect(cell, layer, x - width / 2, min(y0, y1) - ends, x + width / 2, max(y0, y1) + ends)
+
+
+def sense_pins(sense, pins):
+    """Return the sense amplifier's bottom pins in core coordinates: sae, dout and both trunks of vdd and vss."""
+    origin = sense_origin(sense, pins)
+    mirror = pins["sbl"].cx + pins["sblb"].cx
+    found = {net: [snap(origin[0] + pins[net][1])] for net in ("sae", "dout")}
+    for net in ("vdd", "vss"):
+        found[net] = [snap(origin[0] + pins[net].cx), snap(origin[0] + mirror - pins[net].cx)]
+    risers = {net: snap(origin[0] + pins[net].cx) for net in MUX_OUTPUTS}
+    return found, risers, origin[1]
+
+
+def draw_bridges(cell, column):
+    """Join the wells and implants of abutted columns across their common side."""
+    for layer in BRIDGED:
+        number, datatype = LAYERS[layer]
+        boxes = [polygon.bounding_box() for polygon in column.get_polygons(layer=number, datatype=datatype)]
+        rights = [(x1, y0, y1) for (x0, y0), (x1, y1) in boxes if x1 > WIDTH - 0.4]
+        lefts = [(x0, y0, y1) for (x0, y0), (x1, y1) in boxes if x0 < 0.4]
+        for right, low, high in rights:
+            for left, bottom, top in lefts:
+                if min(high, top) - max(low, bottom) < 0.01:
+                    continue
+                for index in range(1, GROUPS * WORDS):
+                    side = index * WIDTH
+                    rect(cell, layer, side - WIDTH + right, max(low, bottom), side + left, min(high, top))
 
 
 def draw_wwl(cell):
@@ -79,7 +106,7 @@ def draw_selects(cell):
         xs = [column_x(bit, word) + SELECT_X for bit in range(GROUPS)]
         for x in xs:
             via1(cell, x, LINES["col_n"], horizontal=True)
-            vertical(cell, "met2", x, LINES["col_n"], level, 0.26)
+            vertical(cell, "met2", x, LINES["col_n"], level, 0.32)
             via2(cell, x, level, narrow=True)
         horizontal(cell, "met3", BUS_LEFT, xs[-1] + 0.2, level, BUS3_WIDTH)
         port(cell, f"col_n{word}", "met3", PIN_X, level)
@@ -104,42 +131,52 @@ def draw_data(cell):
             # step down two levels at each group boundary passed
             for group in range(1, bit + 1):
                 jog = snap(group * GROUP - 0.1 + (level - 2) * JOG_PITCH)
-                horizontal(cell, "met4", x, jog, data_level(level), BUS4_WIDTH)
-                vertical(cell, "met4", jog, data_level(level), data_level(level - 2), BUS4_WIDTH)
+                horizontal(cell, "met4", x, jog, data_level(level), BUS4_WIDTH, ends=BUS4_WIDTH / 2)
+                vertical(cell, "met4", jog, data_level(level), data_level(level - 2), BUS4_WIDTH, ends=BUS4_WIDTH / 2)
                 x, level = jog, level - 2
 
             # drop to the data line of every column of the group
             drops = [column_x(bit, word) + DATA_X[net] for word in range(WORDS)]
             horizontal(cell, "met4", x, drops[-1], data_level(level), BUS4_WIDTH)
             for drop in drops:
-                via1(cell, drop, LINES[net], horizontal=True)
+                via1(cell, drop, LINES[net])
                 vertical(cell, "met2", drop, LINES[net], data_level(level), 0.26)
                 via2(cell, drop, data_level(level), narrow=True)
                 landing(cell, drop, data_level(level))
 
 
-def draw_outputs(cell):
-    """Join the mux legs of each group on the core's sense tracks."""
+def draw_outputs(cell, risers):
+    """Join the mux legs of each group on the core's sense tracks.
+
+    A leg that ends beside the sense amplifier's own riser on its net joins it in met2,
+    since two vias there would stand closer than the via spacing.
+    """
     for bit in range(GROUPS):
-        for net, source in (("sbl", 2.15), ("sblb", 3.09)):
-            left = column_x(bit, 0) + source
-            right = column_x(bit, WORDS - 1) + source
-            horizontal(cell, "met1", left, right + 0.15, OUTPUT_LEVELS[net], 0.3)
+        for net, source in zip(MUX_OUTPUTS, MUX_X):
+            level = OUTPUT_LEVELS[net]
+            riser = column_x(bit, 0) + risers[net]
+            horizontal(cell, "met1", column_x(bit, 0) + source, column_x(bit, WORDS - 1) + source, level, 0.3, ends=0.15)
+            for word in range(1, WORDS):
+                x = column_x(bit, word) + source
+                if abs(x - riser) < 0.45:
+                    horizontal(cell, "met2", x, riser, level, 0.32, ends=0.13)
+                else:
+                    via1(cell, x, level)
 
 
-def draw_bottom(cell):
+def draw_bottom(cell, found, bottom):
     """Strap sae, vdd and vss of the four sense amplifiers below them and bring dout out."""
     for net, (level, width) in STRAPS.items():
-        xs = [bit * GROUP + x for bit in range(GROUPS) for x in (SUPPLY_X[net] if net in SUPPLY_X else (SAE_X,))]
+        xs = [bit * GROUP + x for bit in range(GROUPS) for x in found[net]]
         for x in xs:
-            vertical(cell, "met1", x, SENSE_BOTTOM, level, 0.17)
+            vertical(cell, "met1", x, bottom, level, 0.17)
             via1(cell, x, level)
             via2(cell, x, level)
         horizontal(cell, "met3", BUS_LEFT, max(xs) + 0.2, level, width)
         port(cell, net, "met3", PIN_X, level)
     for bit in range(GROUPS):
-        x = snap(bit * GROUP + DOUT_X)
-        vertical(cell, "met1", x, SENSE_BOTTOM, DOUT_Y, 0.17)
+        x = snap(bit * GROUP + found["dout"][0])
+        vertical(cell, "met1", x, bottom, DOUT_Y, 0.17)
         via1(cell, x, DOUT_Y)
         port(cell, f"dout{bit}", "met2", x, DOUT_Y)
 
@@ -154,17 +191,19 @@ def draw_edge(cell):
         port(cell, f"wl{row}", "met1", 0.1, word_y(row))
 
 
-def draw_array(lib, core, column):
+def draw_array(lib, core, column, sense, pins):
     """Place four cores and twelve columns, and draw the buses, straps and pins between them."""
     array = lib.new_cell("bhars_array")
     for bit in range(GROUPS):
         array.add(gdstk.Reference(core, (column_x(bit, 0), 0)))
         for word in range(1, WORDS):
             array.add(gdstk.Reference(column, (column_x(bit, word), 0)))
+    found, risers, bottom = sense_pins(sense, pins)
+    draw_bridges(array, column)
     draw_wwl(array)
     draw_selects(array)
     draw_data(array)
-    draw_outputs(array)
-    draw_bottom(array)
+    draw_outputs(array, risers)
+    draw_bottom(array, found, bottom)
     draw_edge(array)
     return array

@@ -7,8 +7,9 @@ from layout.devices import contact_column, poly_contact, port, rect, tap, via1
 
 ROWS = 16
 
-# mux legs to sense inputs, left leg first
+# mux legs to sense inputs, left leg first, and their output columns
 MUX_OUTPUTS = ("sbl", "sblb")
+MUX_X = (2.15, 3.09)
 
 # met1 tracks below the periphery that the mux legs drop to
 OUTPUT_LEVELS = {"sbl": -8.8, "sblb": -9.4}
@@ -109,7 +110,7 @@ def draw_precharge_mux(cell, outputs):
 
     # mux outputs down in met2
     sources = {}
-    for x, net in zip((2.15, 3.09), outputs):
+    for x, net in zip(MUX_X, outputs):
         contact_column(cell, x, -6.59, -5.75, metal=True)
         via1(cell, x, -6.17)
         sources[net] = (x, -6.17)
@@ -138,8 +139,9 @@ def draw_column(lib, body):
     draw_rows(column, body)
     inputs = draw_write_driver(column)
     sources = draw_precharge_mux(column, MUX_OUTPUTS)
+    # mux legs end on met2 at the core's track levels; the array places the vias
     for net, (x, y) in sources.items():
-        drop(column, x, y, OUTPUT_LEVELS[net])
+        rect(column, "met2", x - 0.13, OUTPUT_LEVELS[net], x + 0.13, y)
         port(column, net, "met2", x, (y + OUTPUT_LEVELS[net]) / 2)
     port(column, "bl", "met2", BL_X, HEIGHT / 2)
     port(column, "blb", "met2", BLB_X, HEIGHT / 2)

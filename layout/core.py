@@ -8,6 +8,14 @@ from layout.column import (MUX_OUTPUTS, OUTPUT_LEVELS, draw_precharge_mux, draw_
 from layout.devices import port, rect, snap, via1
 
 
+def sense_origin(sense, pins):
+    """Return where the sense amplifier sits, its left pins just left of the column's vss line."""
+    (left, bottom), (right, top) = sense.bounding_box()
+    middle = (left + right) / 2
+    near = max(pins[net].cx for net in ("vdd", "vss", "sbl", "sblb") if pins[net].cx < middle)
+    return snap(VSS_X - 0.5 - near), snap(-10.4 - top)
+
+
 def draw_core(lib, body, sense, pins):
     """Place sixteen cells, the periphery and the sense amplifier; label the ports."""
     core = lib.new_cell("bhars_core")
@@ -21,10 +29,8 @@ def draw_core(lib, body, sense, pins):
 
     # sense amplifier below, its top pins reached over met1 tracks
     tracks = {"vdd": -7.6, "vss": -8.2, **OUTPUT_LEVELS}
-    (left, bottom), (right, top) = sense.bounding_box()
-    middle = (left + right) / 2
-    near = max(pins[net].cx for net in tracks if pins[net].cx < middle)
-    origin = (snap(VSS_X - 0.5 - near), snap(-10.4 - top))
+    top = sense.bounding_box()[1][1]
+    origin = sense_origin(sense, pins)
     core.add(gdstk.Reference(sense, origin))
     for net, level in tracks.items():
         pin = pins[net]

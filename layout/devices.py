@@ -126,11 +126,16 @@ def via1(cell, x, y, horizontal=False):
 
 
 def via2(cell, x, y, narrow=False):
-    """Draw a met2-to-met3 via at (x, y); narrow keeps the met2 pad to 0.28 across."""
+    """Draw a met2-to-met3 via at (x, y); narrow keeps the pads to a vertical 0.28 um met2
+    line and a horizontal 0.34 um met3 line."""
     square(cell, "via2", x, y, 0.2)
-    half = 0.14 if narrow else 0.185
-    met2 = rect(cell, "met2", x - half, y - 0.185, x + half, y + 0.185)
-    return {"met2": met2, "met3": square(cell, "met3", x, y, 0.4)}
+    if narrow:
+        met2 = rect(cell, "met2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
+        met3 = rect(cell, "met3", x - 0.2, y - 0.17, x + 0.2, y + 0.17)
+    else:
+        met2 = square(cell, "met2", x, y, 0.37)
+        met3 = square(cell, "met3", x, y, 0.4)
+    return {"met2": met2, "met3": met3}
 
 
 def via3(cell, x, y):

@@ -43,7 +43,7 @@ def main():
     column = draw_column(lib, body)
     write(core, folder)
     write(column, folder)
-    write(draw_array(lib, core, column), folder)
+    write(draw_array(lib, core, column, sense, pins), folder)
 
 
 if __name__ == "__main__":
