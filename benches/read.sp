@@ -67,137 +67,138 @@ rwb wlin_b wlg_b 1k
 xa sup_a 0 sup_a wlg_a meter_a sae_a dout_a sbl_a sblb_a wl_a rwl_a read_path vsupply={vdd}
 xb sup_b 0 0 wlg_b meter_b sae_b dout_b sbl_b sblb_b wl_b rwl_b read_path vsupply={vlow}
 
-* selected cell holds 1 so BLB falls, every other cell on the pair pulls BL
-.ic v(xa.xc0.xr15.q)={vdd} v(xa.xc0.xr15.qb)=0
-.ic v(xa.xc0.xr0.q)=0 v(xa.xc0.xr0.qb)={vdd}
-.ic v(xa.xc0.xr1.q)=0 v(xa.xc0.xr1.qb)={vdd}
-.ic v(xa.xc0.xr2.q)=0 v(xa.xc0.xr2.qb)={vdd}
-.ic v(xa.xc0.xr3.q)=0 v(xa.xc0.xr3.qb)={vdd}
-.ic v(xa.xc0.xr4.q)=0 v(xa.xc0.xr4.qb)={vdd}
-.ic v(xa.xc0.xr5.q)=0 v(xa.xc0.xr5.qb)={vdd}
-.ic v(xa.xc0.xr6.q)=0 v(xa.xc0.xr6.qb)={vdd}
-.ic v(xa.xc0.xr7.q)=0 v(xa.xc0.xr7.qb)={vdd}
-.ic v(xa.xc0.xr8.q)=0 v(xa.xc0.xr8.qb)={vdd}
-.ic v(xa.xc0.xr9.q)=0 v(xa.xc0.xr9.qb)={vdd}
-.ic v(xa.xc0.xr10.q)=0 v(xa.xc0.xr10.qb)={vdd}
-.ic v(xa.xc0.xr11.q)=0 v(xa.xc0.xr11.qb)={vdd}
-.ic v(xa.xc0.xr12.q)=0 v(xa.xc0.xr12.qb)={vdd}
-.ic v(xa.xc0.xr13.q)=0 v(xa.xc0.xr13.qb)={vdd}
-.ic v(xa.xc0.xr14.q)=0 v(xa.xc0.xr14.qb)={vdd}
-.ic v(xa.xc1.xr0.q)=0 v(xa.xc1.xr0.qb)={vdd}
-.ic v(xa.xc1.xr1.q)=0 v(xa.xc1.xr1.qb)={vdd}
-.ic v(xa.xc1.xr2.q)=0 v(xa.xc1.xr2.qb)={vdd}
-.ic v(xa.xc1.xr3.q)=0 v(xa.xc1.xr3.qb)={vdd}
-.ic v(xa.xc1.xr4.q)=0 v(xa.xc1.xr4.qb)={vdd}
-.ic v(xa.xc1.xr5.q)=0 v(xa.xc1.xr5.qb)={vdd}
-.ic v(xa.xc1.xr6.q)=0 v(xa.xc1.xr6.qb)={vdd}
-.ic v(xa.xc1.xr7.q)=0 v(xa.xc1.xr7.qb)={vdd}
-.ic v(xa.xc1.xr8.q)=0 v(xa.xc1.xr8.qb)={vdd}
-.ic v(xa.xc1.xr9.q)=0 v(xa.xc1.xr9.qb)={vdd}
-.ic v(xa.xc1.xr10.q)=0 v(xa.xc1.xr10.qb)={vdd}
-.ic v(xa.xc1.xr11.q)=0 v(xa.xc1.xr11.qb)={vdd}
-.ic v(xa.xc1.xr12.q)=0 v(xa.xc1.xr12.qb)={vdd}
-.ic v(xa.xc1.xr13.q)=0 v(xa.xc1.xr13.qb)={vdd}
-.ic v(xa.xc1.xr14.q)=0 v(xa.xc1.xr14.qb)={vdd}
-.ic v(xa.xc1.xr15.q)=0 v(xa.xc1.xr15.qb)={vdd}
-.ic v(xa.xc2.xr0.q)=0 v(xa.xc2.xr0.qb)={vdd}
-.ic v(xa.xc2.xr1.q)=0 v(xa.xc2.xr1.qb)={vdd}
-.ic v(xa.xc2.xr2.q)=0 v(xa.xc2.xr2.qb)={vdd}
-.ic v(xa.xc2.xr3.q)=0 v(xa.xc2.xr3.qb)={vdd}
-.ic v(xa.xc2.xr4.q)=0 v(xa.xc2.xr4.qb)={vdd}
-.ic v(xa.xc2.xr5.q)=0 v(xa.xc2.xr5.qb)={vdd}
-.ic v(xa.xc2.xr6.q)=0 v(xa.xc2.xr6.qb)={vdd}
-.ic v(xa.xc2.xr7.q)=0 v(xa.xc2.xr7.qb)={vdd}
-.ic v(xa.xc2.xr8.q)=0 v(xa.xc2.xr8.qb)={vdd}
-.ic v(xa.xc2.xr9.q)=0 v(xa.xc2.xr9.qb)={vdd}
-.ic v(xa.xc2.xr10.q)=0 v(xa.xc2.xr10.qb)={vdd}
-.ic v(xa.xc2.xr11.q)=0 v(xa.xc2.xr11.qb)={vdd}
-.ic v(xa.xc2.xr12.q)=0 v(xa.xc2.xr12.qb)={vdd}
-.ic v(xa.xc2.xr13.q)=0 v(xa.xc2.xr13.qb)={vdd}
-.ic v(xa.xc2.xr14.q)=0 v(xa.xc2.xr14.qb)={vdd}
-.ic v(xa.xc2.xr15.q)=0 v(xa.xc2.xr15.qb)={vdd}
-.ic v(xa.xc3.xr0.q)=0 v(xa.xc3.xr0.qb)={vdd}
-.ic v(xa.xc3.xr1.q)=0 v(xa.xc3.xr1.qb)={vdd}
-.ic v(xa.xc3.xr2.q)=0 v(xa.xc3.xr2.qb)={vdd}
-.ic v(xa.xc3.xr3.q)=0 v(xa.xc3.xr3.qb)={vdd}
-.ic v(xa.xc3.xr4.q)=0 v(xa.xc3.xr4.qb)={vdd}
-.ic v(xa.xc3.xr5.q)=0 v(xa.xc3.xr5.qb)={vdd}
-.ic v(xa.xc3.xr6.q)=0 v(xa.xc3.xr6.qb)={vdd}
-.ic v(xa.xc3.xr7.q)=0 v(xa.xc3.xr7.qb)={vdd}
-.ic v(xa.xc3.xr8.q)=0 v(xa.xc3.xr8.qb)={vdd}
-.ic v(xa.xc3.xr9.q)=0 v(xa.xc3.xr9.qb)={vdd}
-.ic v(xa.xc3.xr10.q)=0 v(xa.xc3.xr10.qb)={vdd}
-.ic v(xa.xc3.xr11.q)=0 v(xa.xc3.xr11.qb)={vdd}
-.ic v(xa.xc3.xr12.q)=0 v(xa.xc3.xr12.qb)={vdd}
-.ic v(xa.xc3.xr13.q)=0 v(xa.xc3.xr13.qb)={vdd}
-.ic v(xa.xc3.xr14.q)=0 v(xa.xc3.xr14.qb)={vdd}
-.ic v(xa.xc3.xr15.q)=0 v(xa.xc3.xr15.qb)={vdd}
+* selected cell holds 1 so BLB falls, every other cell on the pair pulls BL;
+* the columns are extracted and flat, so their cells' nodes read xr15_q
+.ic v(xa.xc0.xr15_q)={vdd} v(xa.xc0.xr15_qb)=0
+.ic v(xa.xc0.xr0_q)=0 v(xa.xc0.xr0_qb)={vdd}
+.ic v(xa.xc0.xr1_q)=0 v(xa.xc0.xr1_qb)={vdd}
+.ic v(xa.xc0.xr2_q)=0 v(xa.xc0.xr2_qb)={vdd}
+.ic v(xa.xc0.xr3_q)=0 v(xa.xc0.xr3_qb)={vdd}
+.ic v(xa.xc0.xr4_q)=0 v(xa.xc0.xr4_qb)={vdd}
+.ic v(xa.xc0.xr5_q)=0 v(xa.xc0.xr5_qb)={vdd}
+.ic v(xa.xc0.xr6_q)=0 v(xa.xc0.xr6_qb)={vdd}
+.ic v(xa.xc0.xr7_q)=0 v(xa.xc0.xr7_qb)={vdd}
+.ic v(xa.xc0.xr8_q)=0 v(xa.xc0.xr8_qb)={vdd}
+.ic v(xa.xc0.xr9_q)=0 v(xa.xc0.xr9_qb)={vdd}
+.ic v(xa.xc0.xr10_q)=0 v(xa.xc0.xr10_qb)={vdd}
+.ic v(xa.xc0.xr11_q)=0 v(xa.xc0.xr11_qb)={vdd}
+.ic v(xa.xc0.xr12_q)=0 v(xa.xc0.xr12_qb)={vdd}
+.ic v(xa.xc0.xr13_q)=0 v(xa.xc0.xr13_qb)={vdd}
+.ic v(xa.xc0.xr14_q)=0 v(xa.xc0.xr14_qb)={vdd}
+.ic v(xa.xc1.xr0_q)=0 v(xa.xc1.xr0_qb)={vdd}
+.ic v(xa.xc1.xr1_q)=0 v(xa.xc1.xr1_qb)={vdd}
+.ic v(xa.xc1.xr2_q)=0 v(xa.xc1.xr2_qb)={vdd}
+.ic v(xa.xc1.xr3_q)=0 v(xa.xc1.xr3_qb)={vdd}
+.ic v(xa.xc1.xr4_q)=0 v(xa.xc1.xr4_qb)={vdd}
+.ic v(xa.xc1.xr5_q)=0 v(xa.xc1.xr5_qb)={vdd}
+.ic v(xa.xc1.xr6_q)=0 v(xa.xc1.xr6_qb)={vdd}
+.ic v(xa.xc1.xr7_q)=0 v(xa.xc1.xr7_qb)={vdd}
+.ic v(xa.xc1.xr8_q)=0 v(xa.xc1.xr8_qb)={vdd}
+.ic v(xa.xc1.xr9_q)=0 v(xa.xc1.xr9_qb)={vdd}
+.ic v(xa.xc1.xr10_q)=0 v(xa.xc1.xr10_qb)={vdd}
+.ic v(xa.xc1.xr11_q)=0 v(xa.xc1.xr11_qb)={vdd}
+.ic v(xa.xc1.xr12_q)=0 v(xa.xc1.xr12_qb)={vdd}
+.ic v(xa.xc1.xr13_q)=0 v(xa.xc1.xr13_qb)={vdd}
+.ic v(xa.xc1.xr14_q)=0 v(xa.xc1.xr14_qb)={vdd}
+.ic v(xa.xc1.xr15_q)=0 v(xa.xc1.xr15_qb)={vdd}
+.ic v(xa.xc2.xr0_q)=0 v(xa.xc2.xr0_qb)={vdd}
+.ic v(xa.xc2.xr1_q)=0 v(xa.xc2.xr1_qb)={vdd}
+.ic v(xa.xc2.xr2_q)=0 v(xa.xc2.xr2_qb)={vdd}
+.ic v(xa.xc2.xr3_q)=0 v(xa.xc2.xr3_qb)={vdd}
+.ic v(xa.xc2.xr4_q)=0 v(xa.xc2.xr4_qb)={vdd}
+.ic v(xa.xc2.xr5_q)=0 v(xa.xc2.xr5_qb)={vdd}
+.ic v(xa.xc2.xr6_q)=0 v(xa.xc2.xr6_qb)={vdd}
+.ic v(xa.xc2.xr7_q)=0 v(xa.xc2.xr7_qb)={vdd}
+.ic v(xa.xc2.xr8_q)=0 v(xa.xc2.xr8_qb)={vdd}
+.ic v(xa.xc2.xr9_q)=0 v(xa.xc2.xr9_qb)={vdd}
+.ic v(xa.xc2.xr10_q)=0 v(xa.xc2.xr10_qb)={vdd}
+.ic v(xa.xc2.xr11_q)=0 v(xa.xc2.xr11_qb)={vdd}
+.ic v(xa.xc2.xr12_q)=0 v(xa.xc2.xr12_qb)={vdd}
+.ic v(xa.xc2.xr13_q)=0 v(xa.xc2.xr13_qb)={vdd}
+.ic v(xa.xc2.xr14_q)=0 v(xa.xc2.xr14_qb)={vdd}
+.ic v(xa.xc2.xr15_q)=0 v(xa.xc2.xr15_qb)={vdd}
+.ic v(xa.xc3.xr0_q)=0 v(xa.xc3.xr0_qb)={vdd}
+.ic v(xa.xc3.xr1_q)=0 v(xa.xc3.xr1_qb)={vdd}
+.ic v(xa.xc3.xr2_q)=0 v(xa.xc3.xr2_qb)={vdd}
+.ic v(xa.xc3.xr3_q)=0 v(xa.xc3.xr3_qb)={vdd}
+.ic v(xa.xc3.xr4_q)=0 v(xa.xc3.xr4_qb)={vdd}
+.ic v(xa.xc3.xr5_q)=0 v(xa.xc3.xr5_qb)={vdd}
+.ic v(xa.xc3.xr6_q)=0 v(xa.xc3.xr6_qb)={vdd}
+.ic v(xa.xc3.xr7_q)=0 v(xa.xc3.xr7_qb)={vdd}
+.ic v(xa.xc3.xr8_q)=0 v(xa.xc3.xr8_qb)={vdd}
+.ic v(xa.xc3.xr9_q)=0 v(xa.xc3.xr9_qb)={vdd}
+.ic v(xa.xc3.xr10_q)=0 v(xa.xc3.xr10_qb)={vdd}
+.ic v(xa.xc3.xr11_q)=0 v(xa.xc3.xr11_qb)={vdd}
+.ic v(xa.xc3.xr12_q)=0 v(xa.xc3.xr12_qb)={vdd}
+.ic v(xa.xc3.xr13_q)=0 v(xa.xc3.xr13_qb)={vdd}
+.ic v(xa.xc3.xr14_q)=0 v(xa.xc3.xr14_qb)={vdd}
+.ic v(xa.xc3.xr15_q)=0 v(xa.xc3.xr15_qb)={vdd}
 .ic v(xa.xmeter.q)=0 v(xa.xmeter.qb)={vdd}
 .ic v(xa.xsa.q)=0 v(xa.xsa.qb)={vdd}
-.ic v(xb.xc0.xr15.q)={vlow} v(xb.xc0.xr15.qb)=0
-.ic v(xb.xc0.xr0.q)=0 v(xb.xc0.xr0.qb)={vlow}
-.ic v(xb.xc0.xr1.q)=0 v(xb.xc0.xr1.qb)={vlow}
-.ic v(xb.xc0.xr2.q)=0 v(xb.xc0.xr2.qb)={vlow}
-.ic v(xb.xc0.xr3.q)=0 v(xb.xc0.xr3.qb)={vlow}
-.ic v(xb.xc0.xr4.q)=0 v(xb.xc0.xr4.qb)={vlow}
-.ic v(xb.xc0.xr5.q)=0 v(xb.xc0.xr5.qb)={vlow}
-.ic v(xb.xc0.xr6.q)=0 v(xb.xc0.xr6.qb)={vlow}
-.ic v(xb.xc0.xr7.q)=0 v(xb.xc0.xr7.qb)={vlow}
-.ic v(xb.xc0.xr8.q)=0 v(xb.xc0.xr8.qb)={vlow}
-.ic v(xb.xc0.xr9.q)=0 v(xb.xc0.xr9.qb)={vlow}
-.ic v(xb.xc0.xr10.q)=0 v(xb.xc0.xr10.qb)={vlow}
-.ic v(xb.xc0.xr11.q)=0 v(xb.xc0.xr11.qb)={vlow}
-.ic v(xb.xc0.xr12.q)=0 v(xb.xc0.xr12.qb)={vlow}
-.ic v(xb.xc0.xr13.q)=0 v(xb.xc0.xr13.qb)={vlow}
-.ic v(xb.xc0.xr14.q)=0 v(xb.xc0.xr14.qb)={vlow}
-.ic v(xb.xc1.xr0.q)=0 v(xb.xc1.xr0.qb)={vlow}
-.ic v(xb.xc1.xr1.q)=0 v(xb.xc1.xr1.qb)={vlow}
-.ic v(xb.xc1.xr2.q)=0 v(xb.xc1.xr2.qb)={vlow}
-.ic v(xb.xc1.xr3.q)=0 v(xb.xc1.xr3.qb)={vlow}
-.ic v(xb.xc1.xr4.q)=0 v(xb.xc1.xr4.qb)={vlow}
-.ic v(xb.xc1.xr5.q)=0 v(xb.xc1.xr5.qb)={vlow}
-.ic v(xb.xc1.xr6.q)=0 v(xb.xc1.xr6.qb)={vlow}
-.ic v(xb.xc1.xr7.q)=0 v(xb.xc1.xr7.qb)={vlow}
-.ic v(xb.xc1.xr8.q)=0 v(xb.xc1.xr8.qb)={vlow}
-.ic v(xb.xc1.xr9.q)=0 v(xb.xc1.xr9.qb)={vlow}
-.ic v(xb.xc1.xr10.q)=0 v(xb.xc1.xr10.qb)={vlow}
-.ic v(xb.xc1.xr11.q)=0 v(xb.xc1.xr11.qb)={vlow}
-.ic v(xb.xc1.xr12.q)=0 v(xb.xc1.xr12.qb)={vlow}
-.ic v(xb.xc1.xr13.q)=0 v(xb.xc1.xr13.qb)={vlow}
-.ic v(xb.xc1.xr14.q)=0 v(xb.xc1.xr14.qb)={vlow}
-.ic v(xb.xc1.xr15.q)=0 v(xb.xc1.xr15.qb)={vlow}
-.ic v(xb.xc2.xr0.q)=0 v(xb.xc2.xr0.qb)={vlow}
-.ic v(xb.xc2.xr1.q)=0 v(xb.xc2.xr1.qb)={vlow}
-.ic v(xb.xc2.xr2.q)=0 v(xb.xc2.xr2.qb)={vlow}
-.ic v(xb.xc2.xr3.q)=0 v(xb.xc2.xr3.qb)={vlow}
-.ic v(xb.xc2.xr4.q)=0 v(xb.xc2.xr4.qb)={vlow}
-.ic v(xb.xc2.xr5.q)=0 v(xb.xc2.xr5.qb)={vlow}
-.ic v(xb.xc2.xr6.q)=0 v(xb.xc2.xr6.qb)={vlow}
-.ic v(xb.xc2.xr7.q)=0 v(xb.xc2.xr7.qb)={vlow}
-.ic v(xb.xc2.xr8.q)=0 v(xb.xc2.xr8.qb)={vlow}
-.ic v(xb.xc2.xr9.q)=0 v(xb.xc2.xr9.qb)={vlow}
-.ic v(xb.xc2.xr10.q)=0 v(xb.xc2.xr10.qb)={vlow}
-.ic v(xb.xc2.xr11.q)=0 v(xb.xc2.xr11.qb)={vlow}
-.ic v(xb.xc2.xr12.q)=0 v(xb.xc2.xr12.qb)={vlow}
-.ic v(xb.xc2.xr13.q)=0 v(xb.xc2.xr13.qb)={vlow}
-.ic v(xb.xc2.xr14.q)=0 v(xb.xc2.xr14.qb)={vlow}
-.ic v(xb.xc2.xr15.q)=0 v(xb.xc2.xr15.qb)={vlow}
-.ic v(xb.xc3.xr0.q)=0 v(xb.xc3.xr0.qb)={vlow}
-.ic v(xb.xc3.xr1.q)=0 v(xb.xc3.xr1.qb)={vlow}
-.ic v(xb.xc3.xr2.q)=0 v(xb.xc3.xr2.qb)={vlow}
-.ic v(xb.xc3.xr3.q)=0 v(xb.xc3.xr3.qb)={vlow}
-.ic v(xb.xc3.xr4.q)=0 v(xb.xc3.xr4.qb)={vlow}
-.ic v(xb.xc3.xr5.q)=0 v(xb.xc3.xr5.qb)={vlow}
-.ic v(xb.xc3.xr6.q)=0 v(xb.xc3.xr6.qb)={vlow}
-.ic v(xb.xc3.xr7.q)=0 v(xb.xc3.xr7.qb)={vlow}
-.ic v(xb.xc3.xr8.q)=0 v(xb.xc3.xr8.qb)={vlow}
-.ic v(xb.xc3.xr9.q)=0 v(xb.xc3.xr9.qb)={vlow}
-.ic v(xb.xc3.xr10.q)=0 v(xb.xc3.xr10.qb)={vlow}
-.ic v(xb.xc3.xr11.q)=0 v(xb.xc3.xr11.qb)={vlow}
-.ic v(xb.xc3.xr12.q)=0 v(xb.xc3.xr12.qb)={vlow}
-.ic v(xb.xc3.xr13.q)=0 v(xb.xc3.xr13.qb)={vlow}
-.ic v(xb.xc3.xr14.q)=0 v(xb.xc3.xr14.qb)={vlow}
-.ic v(xb.xc3.xr15.q)=0 v(xb.xc3.xr15.qb)={vlow}
+.ic v(xb.xc0.xr15_q)={vlow} v(xb.xc0.xr15_qb)=0
+.ic v(xb.xc0.xr0_q)=0 v(xb.xc0.xr0_qb)={vlow}
+.ic v(xb.xc0.xr1_q)=0 v(xb.xc0.xr1_qb)={vlow}
+.ic v(xb.xc0.xr2_q)=0 v(xb.xc0.xr2_qb)={vlow}
+.ic v(xb.xc0.xr3_q)=0 v(xb.xc0.xr3_qb)={vlow}
+.ic v(xb.xc0.xr4_q)=0 v(xb.xc0.xr4_qb)={vlow}
+.ic v(xb.xc0.xr5_q)=0 v(xb.xc0.xr5_qb)={vlow}
+.ic v(xb.xc0.xr6_q)=0 v(xb.xc0.xr6_qb)={vlow}
+.ic v(xb.xc0.xr7_q)=0 v(xb.xc0.xr7_qb)={vlow}
+.ic v(xb.xc0.xr8_q)=0 v(xb.xc0.xr8_qb)={vlow}
+.ic v(xb.xc0.xr9_q)=0 v(xb.xc0.xr9_qb)={vlow}
+.ic v(xb.xc0.xr10_q)=0 v(xb.xc0.xr10_qb)={vlow}
+.ic v(xb.xc0.xr11_q)=0 v(xb.xc0.xr11_qb)={vlow}
+.ic v(xb.xc0.xr12_q)=0 v(xb.xc0.xr12_qb)={vlow}
+.ic v(xb.xc0.xr13_q)=0 v(xb.xc0.xr13_qb)={vlow}
+.ic v(xb.xc0.xr14_q)=0 v(xb.xc0.xr14_qb)={vlow}
+.ic v(xb.xc1.xr0_q)=0 v(xb.xc1.xr0_qb)={vlow}
+.ic v(xb.xc1.xr1_q)=0 v(xb.xc1.xr1_qb)={vlow}
+.ic v(xb.xc1.xr2_q)=0 v(xb.xc1.xr2_qb)={vlow}
+.ic v(xb.xc1.xr3_q)=0 v(xb.xc1.xr3_qb)={vlow}
+.ic v(xb.xc1.xr4_q)=0 v(xb.xc1.xr4_qb)={vlow}
+.ic v(xb.xc1.xr5_q)=0 v(xb.xc1.xr5_qb)={vlow}
+.ic v(xb.xc1.xr6_q)=0 v(xb.xc1.xr6_qb)={vlow}
+.ic v(xb.xc1.xr7_q)=0 v(xb.xc1.xr7_qb)={vlow}
+.ic v(xb.xc1.xr8_q)=0 v(xb.xc1.xr8_qb)={vlow}
+.ic v(xb.xc1.xr9_q)=0 v(xb.xc1.xr9_qb)={vlow}
+.ic v(xb.xc1.xr10_q)=0 v(xb.xc1.xr10_qb)={vlow}
+.ic v(xb.xc1.xr11_q)=0 v(xb.xc1.xr11_qb)={vlow}
+.ic v(xb.xc1.xr12_q)=0 v(xb.xc1.xr12_qb)={vlow}
+.ic v(xb.xc1.xr13_q)=0 v(xb.xc1.xr13_qb)={vlow}
+.ic v(xb.xc1.xr14_q)=0 v(xb.xc1.xr14_qb)={vlow}
+.ic v(xb.xc1.xr15_q)=0 v(xb.xc1.xr15_qb)={vlow}
+.ic v(xb.xc2.xr0_q)=0 v(xb.xc2.xr0_qb)={vlow}
+.ic v(xb.xc2.xr1_q)=0 v(xb.xc2.xr1_qb)={vlow}
+.ic v(xb.xc2.xr2_q)=0 v(xb.xc2.xr2_qb)={vlow}
+.ic v(xb.xc2.xr3_q)=0 v(xb.xc2.xr3_qb)={vlow}
+.ic v(xb.xc2.xr4_q)=0 v(xb.xc2.xr4_qb)={vlow}
+.ic v(xb.xc2.xr5_q)=0 v(xb.xc2.xr5_qb)={vlow}
+.ic v(xb.xc2.xr6_q)=0 v(xb.xc2.xr6_qb)={vlow}
+.ic v(xb.xc2.xr7_q)=0 v(xb.xc2.xr7_qb)={vlow}
+.ic v(xb.xc2.xr8_q)=0 v(xb.xc2.xr8_qb)={vlow}
+.ic v(xb.xc2.xr9_q)=0 v(xb.xc2.xr9_qb)={vlow}
+.ic v(xb.xc2.xr10_q)=0 v(xb.xc2.xr10_qb)={vlow}
+.ic v(xb.xc2.xr11_q)=0 v(xb.xc2.xr11_qb)={vlow}
+.ic v(xb.xc2.xr12_q)=0 v(xb.xc2.xr12_qb)={vlow}
+.ic v(xb.xc2.xr13_q)=0 v(xb.xc2.xr13_qb)={vlow}
+.ic v(xb.xc2.xr14_q)=0 v(xb.xc2.xr14_qb)={vlow}
+.ic v(xb.xc2.xr15_q)=0 v(xb.xc2.xr15_qb)={vlow}
+.ic v(xb.xc3.xr0_q)=0 v(xb.xc3.xr0_qb)={vlow}
+.ic v(xb.xc3.xr1_q)=0 v(xb.xc3.xr1_qb)={vlow}
+.ic v(xb.xc3.xr2_q)=0 v(xb.xc3.xr2_qb)={vlow}
+.ic v(xb.xc3.xr3_q)=0 v(xb.xc3.xr3_qb)={vlow}
+.ic v(xb.xc3.xr4_q)=0 v(xb.xc3.xr4_qb)={vlow}
+.ic v(xb.xc3.xr5_q)=0 v(xb.xc3.xr5_qb)={vlow}
+.ic v(xb.xc3.xr6_q)=0 v(xb.xc3.xr6_qb)={vlow}
+.ic v(xb.xc3.xr7_q)=0 v(xb.xc3.xr7_qb)={vlow}
+.ic v(xb.xc3.xr8_q)=0 v(xb.xc3.xr8_qb)={vlow}
+.ic v(xb.xc3.xr9_q)=0 v(xb.xc3.xr9_qb)={vlow}
+.ic v(xb.xc3.xr10_q)=0 v(xb.xc3.xr10_qb)={vlow}
+.ic v(xb.xc3.xr11_q)=0 v(xb.xc3.xr11_qb)={vlow}
+.ic v(xb.xc3.xr12_q)=0 v(xb.xc3.xr12_qb)={vlow}
+.ic v(xb.xc3.xr13_q)=0 v(xb.xc3.xr13_qb)={vlow}
+.ic v(xb.xc3.xr14_q)=0 v(xb.xc3.xr14_qb)={vlow}
+.ic v(xb.xc3.xr15_q)=0 v(xb.xc3.xr15_qb)={vlow}
 .ic v(xb.xmeter.q)=0 v(xb.xmeter.qb)={vlow}
 .ic v(xb.xsa.q)=0 v(xb.xsa.qb)={vlow}
 

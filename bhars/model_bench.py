@@ -237,8 +237,7 @@ def main(argv=None):
         common = [f".include {environment('SIGNOFF_HEADER')}",
                   f".include {environment('SIGNOFF_NETLIST')}",
                   f".include {cell_library(base)}",
-                  f".include {ROOT / 'build' / 'bhars_ctrl.spice'}",
-                  f".include {ROOT / 'spice' / 'bhars_column.spice'}"]
+                  f".include {ROOT / 'build' / 'bhars_ctrl.spice'}"]
         if arguments.split:
             for mode in arguments.modes:
                 split_only(mode, base, common)

@@ -5,21 +5,19 @@ from .sequence import BITS, ROWS, WORDS
 MACRO = "xmacro"
 COLUMNS = BITS * WORDS
 
-# The benches simulate the drawn core extracted: a flat subcircuit whose inner
-# nets keep the schematic's path with "_" for "." (xcol.xr3.q becomes
-# xcol_xr3_q). signoff renames such probes only on instances at a deck's top
-# level, and the cores sit inside xmacro, so the names are written flat here.
-# The cells of the stand-alone columns keep q and qb either way.
-CORE_FLAT = True
+# The benches simulate the drawn cores and columns extracted: flat subcircuits
+# whose inner nets keep the schematic's path with "_" for "." (xcol.xr3.q
+# becomes xcol_xr3_q). signoff renames such probes only on instances at a
+# deck's top level, and the cores and columns sit inside xmacro, so the names
+# are written flat here.
+FLAT = True
 
 
 def cell_node(row, column, node):
     """Storage node q or qb of one cell: column 4b+0 of every bit group sits in the core, the others stand alone."""
     bit, word = divmod(column, WORDS)
-    if word != 0:
-        return f"{MACRO}.xg{bit}c{word}.xr{row}.{node}"
-    core = f"{MACRO}.xg{bit}c0"
-    return f"{core}.xcol_xr{row}_{node}" if CORE_FLAT else f"{core}.xcol.xr{row}.{node}"
+    path = [f"xr{row}", node] if word else ["xcol", f"xr{row}", node]
+    return f"{MACRO}.xg{bit}c{word}." + ("_" if FLAT else ".").join(path)
 
 
 def bitline(column, node):

@@ -155,9 +155,9 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="benches/stimulus")
     parser.add_argument("--schematic", action="store_true",
-                        help="name the core's inner nets hierarchically, for signoff sim --schematic")
+                        help="name the inner nets of cores and columns hierarchically, for signoff sim --schematic")
     args = parser.parse_args()
-    probes.CORE_FLAT = not args.schematic
+    probes.FLAT = not args.schematic
     folder = Path(args.out)
     folder.mkdir(parents=True, exist_ok=True)
     files = {f"{name}.inc": sources(make(), period, speed, name in ACCESS_BENCHES)
