@@ -46,9 +46,33 @@ quads and dummies at the ends. The core is 18.74 by 102.70 um, inside the
 bit group's pitch of four columns (20.96 um). The GDS goes to `build/gds/`. The cell is
 5.24 by 3.87 um at its pitch (20.28 um2); `signoff run
 signoff/bhars_core.toml` checks the cell and core with KLayout's and Magic's
-rules and netgen, and gives the cell's bounding box as 23.37 um2. Every bench
-of the macro simulates the core extracted by Magic (capacitance only) in each
-bit group and the extracted cell in the other columns.
+rules and netgen, and gives the cell's bounding box as 23.37 um2. The other
+three columns of a bit group are `bhars_column`, drawn by the same functions
+without the sense amplifier (5.24 by 71.57 um); their mux legs end on met2 at
+the core's sense tracks. Every bench of the macro simulates the core and the
+three columns of each bit group extracted by Magic (capacitance only).
+
+`bhars_array` places the four cores and twelve columns at the column pitch, so
+the array is 83.84 um wide and reaches from y = -43.36 to 62.17 um (about
+35 um2 a bit). WL, pre_n and the supply rails run across the abutted cells. The
+four column selects and the four WWL run on met3 across the periphery row, and
+each bit's din and din_n on met4, stepping down two tracks at each bit group
+that they pass, with via stacks down to every column. sae, vdd and vss of the
+four sense amplifiers are strapped on met3 below them. You connect the
+decoders and controller to these pins:
+
+| pins | layer | x (um) | y (um) |
+|---|---|---|---|
+| wl0 to wl15 | met1 | 0.1 | centre of each row's WL rail |
+| wwl0 to wwl3 | met3 | -2.75 | -0.45, -1.1, -1.75, -2.4 |
+| col_n0 to col_n3 | met3 | -2.75 | -7.3, -6.65, -6.0, -5.35 |
+| din_q0 to din_q3 | met3 | -3.6 | -4.6, -3.36, -2.12, -0.88 |
+| din_qn0 to din_qn3 | met3 | -4.4 | -3.98, -2.74, -1.5, -0.26 |
+| pre_n | met2 | -2.75 | -4.805 |
+| sae, vdd, vss | met3 | -2.75 | -41.0, -41.8, -42.7 |
+| dout0 to dout3 | met2 | 16.27, 37.23, 58.19, 79.15 | -43.2 |
+
+No configuration in `signoff/` checks the array yet.
 
 ![Drawn core: sixteen cells, periphery and sense amplifier](doc/bhars_core.png)
 
