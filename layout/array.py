@@ -2,8 +2,8 @@
 
 import gdstk
 
-from layout.cell import HEIGHT, WIDTH, WORD_Y, WWL_X
-from layout.column import MUX_OUTPUTS, MUX_X, OUTPUT_LEVELS, ROWS
+from layout.cell import WIDTH, WWL_X
+from layout.column import MUX_OUTPUTS, MUX_X, OUTPUT_LEVELS, ROWS, word_y
 from layout.core import sense_origin
 from layout.devices import LAYERS, port, rect, snap, via1, via2, via3
 
@@ -51,10 +51,6 @@ def column_x(bit, word):
     return snap(bit * GROUP + word * WIDTH)
 
 
-def word_y(row):
-    return snap((row + 1) * HEIGHT - WORD_Y if row % 2 else row * HEIGHT + WORD_Y)
-
-
 def horizontal(cell, layer, x0, x1, y, width, ends=0.0):
     rect(cell, layer, min(x0, x1) - ends, y - width / 2, max(x0, x1) + ends, y + width / 2)
 
@@ -64,7 +60,8 @@ def vertical(cell, layer, x, y0, y1, width, ends=0.0):
 
 
 def sense_pins(sense, pins):
-    """Return the sense amplifier's bottom pins in core coordinates: sae, dout and both trunks of vdd and vss."""
+    """Return, in core coordinates, the sense amplifier's pins at its bottom edge (sae, dout and both
+    trunks of vdd and vss), its sbl and sblb risers at the top, and its bottom edge."""
     origin = sense_origin(sense, pins)
     mirror = pins["sbl"].cx + pins["sblb"].cx
     found = {net: [snap(origin[0] + pins[net][1])] for net in ("sae", "dout")}

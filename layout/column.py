@@ -18,16 +18,19 @@ OUTPUT_LEVELS = {"sbl": -8.8, "sblb": -9.4}
 BREAK = 0.07
 
 
+def word_y(row):
+    """Return the centre of a row's WL rail; odd rows are mirrored."""
+    return (row + 1) * HEIGHT - WORD_Y if row % 2 else row * HEIGHT + WORD_Y
+
+
 def draw_rows(cell, body):
     """Place sixteen cells, odd rows mirrored so neighbours share taps and rails; label each WL."""
     for row in range(ROWS):
         if row % 2:
             cell.add(gdstk.Reference(body, (0, (row + 1) * HEIGHT), x_reflection=True))
-            word = (row + 1) * HEIGHT - WORD_Y
         else:
             cell.add(gdstk.Reference(body, (0, row * HEIGHT)))
-            word = row * HEIGHT + WORD_Y
-        port(cell, f"wl{row}", "met1", 0.1, word)
+        port(cell, f"wl{row}", "met1", 0.1, word_y(row))
 
 
 def draw_write_driver(cell):
