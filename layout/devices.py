@@ -125,6 +125,25 @@ def via1(cell, x, y, horizontal=False):
     return {"met1": met1, "met2": met2}
 
 
+def via2(cell, x, y, narrow=False):
+    """Draw a met2-to-met3 via at (x, y); narrow keeps the pads to a vertical 0.28 um met2
+    line and a horizontal 0.34 um met3 line."""
+    square(cell, "via2", x, y, 0.2)
+    if narrow:
+        met2 = rect(cell, "met2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
+        met3 = rect(cell, "met3", x - 0.2, y - 0.17, x + 0.2, y + 0.17)
+    else:
+        met2 = square(cell, "met2", x, y, 0.37)
+        met3 = square(cell, "met3", x, y, 0.4)
+    return {"met2": met2, "met3": met3}
+
+
+def via3(cell, x, y):
+    """Draw a met3-to-met4 via at (x, y) with a met4 pad no taller than a 0.33 um line."""
+    square(cell, "via3", x, y, 0.2)
+    return {"met3": square(cell, "met3", x, y, 0.4), "met4": rect(cell, "met4", x - 0.2, y - 0.165, x + 0.2, y + 0.165)}
+
+
 def stack(cell, x, y, top="met2", horizontal=False):
     """Draw li1 up to met1 or met2 at (x, y); return the boxes drawn on each layer."""
     shapes = mcon(cell, x, y, horizontal)
