@@ -48,7 +48,7 @@ def main():
 
     # row decoder in macro coordinates
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
-    write(lib, draw_row_decoder(lib), folder)
+    write(draw_row_decoder(lib), folder)
 
 
 if __name__ == "__main__":
