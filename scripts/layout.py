@@ -8,7 +8,9 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from layout.cell import HEIGHT, WIDTH, draw_cell, label_cell  # noqa: E402
+from layout.column_decoder import draw_column_decoder  # noqa: E402
 from layout.core import draw_core  # noqa: E402
+from layout.delay import draw_delay  # noqa: E402
 from layout.sense import draw_sense  # noqa: E402
 
 
@@ -35,6 +37,14 @@ def main():
     body = draw_cell(lib, "bhars_bitcell")
     sense, pins = draw_sense(lib)
     write(lib, draw_core(lib, body, sense, pins), folder)
+
+    # column decoder with its replica WWL, and the sense enable delay
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    decoder, (met3, met2) = draw_column_decoder(lib)
+    write(lib, decoder, folder)
+    print(f"bhars_column_decoder: replica WWL {met3:.1f} um of met3 and {met2:.1f} um of met2")
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    write(lib, draw_delay(lib), folder)
 
 
 if __name__ == "__main__":

@@ -54,15 +54,14 @@ xpml vdd rwwl_en vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 
 xnml vss rwwl_en vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ three WWL NAND2 nfet inputs that wwl_en also drives
 
 * replica driver, select tied high
-xrwwl vdd rwwl_en rwwl_near vdd vss bhars_wwl_driver
+xrwwl vdd rwwl_en rwwl vdd vss bhars_wwl_driver
 
 * replica write word line load
 * 128 write-access gates of 0.64 um and 8 write-driver gates of 1.0 um make
 * 90 um of gate at L = 0.15 um. The load carries 10% more, 99 um in eight
-* gates, and 10% more wire.
-rrwwl rwwl_near rwwl 150 $ 248 um of met2 down the columns and 84 um of met1 across
-crwwl_near rwwl_near vss 27.5f $ half of 1.1 x 50 fF of wire
-crwwl_far rwwl vss 27.5f $ other half
+* gates. The line itself is drawn, 84 um of met3 and 62 um of met2 as a real
+* WWL runs across the periphery row and down a column, so its wire comes from
+* the extracted layout.
 xlrwwl0 vss rwwl vss vss sky130_fd_pr__nfet_01v8 w=12.4 l=0.15 ad=3.596 as=3.596 pd=25.38 ps=25.38 $ 1.1 x 16 write-access gates and one write-driver gate
 xlrwwl1 vss rwwl vss vss sky130_fd_pr__nfet_01v8 w=12.4 l=0.15 ad=3.596 as=3.596 pd=25.38 ps=25.38 $ as lrwwl0
 xlrwwl2 vss rwwl vss vss sky130_fd_pr__nfet_01v8 w=12.4 l=0.15 ad=3.596 as=3.596 pd=25.38 ps=25.38 $ as lrwwl0

@@ -1,0 +1,78 @@
+# BHARS sense enable delay layout
+
+from layout.band import RAIL_WIDTH, Island, draw_band, fingers, g, label, trunk, usage, via2
+from layout.devices import rect, snap
+from layout.sense import MET3, layer
+
+NAME = "bhars_delay"
+LEFT = 0.1
+WIDTH = 14.0
+LOAD_LENGTH = 1.5          # MOS loads of the starved stages
+SAE_STRAP = 1.2            # width of the met3 pad that the sae strap lands on
+
+
+def floorplan():
+    # read gate and the first stages
+    first = {
+        "p": [Island(0.84, ["go", g("rwl"), "vdd", g("rd"), "go"]),
+              Island(2.0, ["a1", g("go"), "vdd", g("b1"), "a2"]),
+              Island(0.84, ["b1", g("a1"), "vdd", g("a2"), "b2"])],
+        "n": [Island(0.84, ["go", g("rwl"), "gs", g("rd"), "vss", g("vdd"), "b3f"]),
+              Island(1.0, ["a1", g("go"), "vss", g("b1"), "a2"]),
+              Island(1.0, ["b1", g("a1"), "b1s", g("speed"), "b1f"]),
+              Island(1.0, ["b2", g("a2"), "b2s", g("speed"), "b2f"]),
+              Island(0.42, ["b1s", g("vdd"), "vss", g("vdd"), "b2s"]),
+              Island(0.84, ["b1f", g("vdd"), "vss", g("vdd"), "b2f"])],
+    }
+
+    # last stages, the MOS loads and the sae driver
+    last = {
+        "p": [Island(2.0, ["a3", g("b2"), *fingers("vdd", "b3", "sae", 2)]),
+              Island(0.84, ["b3", g("a3"), "vdd"])],
+        "n": [Island(1.0, ["a3", g("b2"), "vss"]),
+              Island(1.0, ["b3", g("a3"), "b3s", g("speed"), "b3f"]),
+              Island(0.42, ["b3s", g("vdd"), "vss"]),
+              Island(2.0, ["sae", g("b3"), "vss", g("b1", LOAD_LENGTH), "vss", g("b2", LOAD_LENGTH), "vss",
+                           g("b3", LOAD_LENGTH), "vss"])],
+    }
+    return first, last
+
+
+def draw_delay(lib):
+    cell = lib.new_cell(NAME)
+    first, last = floorplan()
+    used = usage([first, last])
+    for net in ("rwl", "rd", "speed", "sae"):
+        used[net] += 2
+    x0, x1 = 0.0, WIDTH
+
+    # met3 trunks between the bands
+    trunks = {"vss": 0.9, "vdd": 1.65, "speed": 2.4, "b1": 3.15, "b2": 3.9, "b3f": 4.65}
+    lower = draw_band(cell, 0.0, LEFT, x1, last, used, trunks, right_pins=["sae"])
+    upper = draw_band(cell, snap(lower["top"] - RAIL_WIDTH), LEFT, x1, first, used, trunks,
+                      left_pins=["rwl", "rd"], flip=True)
+    bands = [lower, upper]
+    for net, x in trunks.items():
+        if net in ("vdd", "vss"):
+            low, high = lower["vss"] - 0.2, upper["vss"] + 0.2
+        else:
+            levels = [level for band in bands for name, (_, _, level) in band["tracks"].items() if name == net]
+            low, high = min(levels) - 0.2, max(levels) + 0.2
+        trunk(cell, x, low, high)
+
+    # sae pad at the right edge for a wide strap
+    levels = [lower["tracks"]["sae"][2]]
+    pad_x = snap(x1 - SAE_STRAP / 2 - 0.1)
+    for level in levels:
+        via2(cell, pad_x, level)
+    layer(cell, MET3, x1 - SAE_STRAP - 0.1, min(levels) - 0.6, x1 - 0.1, max(levels) + 0.6)
+
+    # ports
+    label(cell, "sae", "met3", pad_x, min(levels))
+    label(cell, "vss", "met1", x0 + LEFT + 0.2, lower["vss"])
+    label(cell, "vdd", "met1", x0 + LEFT + 0.2, lower["vdd"])
+    for net in ("rwl", "rd"):
+        label(cell, net, "met2", upper["tracks"][net][0], upper["tracks"][net][2])
+    label(cell, "speed", "met3", trunks["speed"], lower["tracks"]["speed"][2])
+    rect(cell, "boundary", x0, 0.0, x1, upper["top"])
+    return cell
