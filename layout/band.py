@@ -228,11 +228,30 @@ def draw_band(cell, y0, x0, x1, rows, used, trunks, right_pins=(), left_pins=(),
     if p_islands:
         rect(cell, "met1", x0, vdd_y - RAIL_WIDTH / 2, x1, vdd_y + RAIL_WIDTH / 2)
         tap(cell, "n", tap_x0, vdd_y - TAP_HEIGHT / 2, tap_x1, vdd_y + TAP_HEIGHT / 2, well=False)
-        rect(cell, "nwell", x0 - 0.1, p_bottom - 0.2, x1 + 0.1, vdd_y + TAP_HEIGHT / 2 + 0.2)
+        rect(cell, "nwell", x0 - 0.2, p_bottom - 0.2, x1 + 0.2, vdd_y + TAP_HEIGHT / 2 + 0.2)
 
     # rows
-    draw_row(cell, "n", n_islands, n_columns, n_gates, n_top, vss_y, track_y)
-    draw_row(cell, "p", p_islands, p_columns, p_gates, p_bottom, vdd_y, track_y)
+    vias = []
+    draw_row(cell, "n", n_islands, n_columns, n_gates, n_top, vss_y, track_y, vias)
+    draw_row(cell, "p", p_islands, p_columns, p_gates, p_bottom, vdd_y, track_y, vias)
+
+    # drop vias; close ones of a net share one pad, with a via where there is room
+    vias.sort(key=lambda via: (via[1], via[2], via[0]))
+    cluster = []
+    for x, y, net in vias + [(None, None, None)]:
+        if cluster and (net != cluster[-1][2] or y != cluster[-1][1] or x - cluster[-1][0] >= 0.6):
+            placed = None
+            for cx, cy, _ in cluster:
+                if placed is None or cx - placed >= 0.32:
+                    via1(cell, cx, cy)
+                    placed = cx
+            if len(cluster) > 1:
+                low, high, level = cluster[0][0], cluster[-1][0], cluster[0][1]
+                rect(cell, "met1", low - 0.13, level - 0.16, high + 0.13, level + 0.16)
+                rect(cell, "met2", low - 0.13, level - 0.16, high + 0.13, level + 0.16)
+            cluster = []
+        if x is not None:
+            cluster.append((x, y, net))
 
     # tracks and trunk vias
     extents = {}
@@ -262,7 +281,7 @@ def draw_band(cell, y0, x0, x1, rows, used, trunks, right_pins=(), left_pins=(),
     return mirrored
 
 
-def draw_row(cell, kind, islands, columns, gates, edge, rail_y, track_y):
+def draw_row(cell, kind, islands, columns, gates, edge, rail_y, track_y, vias):
     """Draw one row whose diffusions share the channel-side edge."""
     if not islands:
         return
@@ -297,7 +316,7 @@ def draw_row(cell, kind, islands, columns, gates, edge, rail_y, track_y):
         pad_end = contact_y + toward * 0.185
         rect(cell, "met1", x - DROP_WIDTH / 2, min(pad_end, track_y[net]),
              x + DROP_WIDTH / 2, max(pad_end, track_y[net]))
-        via1(cell, x, track_y[net])
+        vias.append((x, track_y[net], net))
     xs = [x for x, _, _ in contacts(gates)]
     if xs:
         rect(cell, "npc", min(xs) - 0.185, contact_y - 0.185, max(xs) + 0.185, contact_y + 0.185)
@@ -307,7 +326,7 @@ def draw_row(cell, kind, islands, columns, gates, edge, rail_y, track_y):
         if not contacted:
             continue
         low, high = island.band
-        shapes = contact_column(cell, x, low, high, metal=True, met1_half=0.115)
+        shapes = contact_column(cell, x, low, high, metal=True, enclosure=0.1, met1_half=0.115)
         metal = shapes["met1"]
         if net == rail(kind):
             rect(cell, "met1", x - 0.115, min(metal.y0, rail_y), x + 0.115, max(metal.y1, rail_y))
@@ -315,7 +334,7 @@ def draw_row(cell, kind, islands, columns, gates, edge, rail_y, track_y):
         y = track_y[net]
         start = metal.y1 if kind == "n" else metal.y0
         rect(cell, "met1", x - DROP_WIDTH / 2, min(start, y), x + DROP_WIDTH / 2, max(start, y))
-        via1(cell, x, y)
+        vias.append((x, y, net))
 
 
 def trunk(cell, x, low, high):

@@ -13,9 +13,9 @@ SELECT = {0: ("col0_n", "col1_n"), 1: ("col0", "col1_n"), 2: ("col0_n", "col1"),
 MET3_LENGTH = 84.0
 MET2_LENGTH = 62.0
 MET3_WIDTH = 0.3
-MET3_PITCH = 0.6
+MET3_PITCH = 0.7
 MET2_WIDTH = 0.14
-MET2_PITCH = 0.42
+MET2_PITCH = 0.35
 LOAD_FINGERS = 32
 LOAD_WIDTH = 3.1           # 32 x 3.1 um, the schematic's eight gates of 12.4 um
 
