@@ -6,34 +6,41 @@ from layout.sense import MET3, layer
 
 NAME = "bhars_delay"
 LEFT = 0.1
-WIDTH = 14.0
+WIDTH = 15.0
 LOAD_LENGTH = 1.5          # MOS loads of the starved stages
 SAE_STRAP = 1.2            # width of the met3 pad that the sae strap lands on
 
 
+def starved(stage, driver):
+    """Return the nfet islands of one starved stage beside its MOS load."""
+    node = f"b{stage}"
+    return [Island(1.0, [node, g(driver), f"{node}s", g("speed"), f"{node}f"]),
+            Island(0.42, [f"{node}s", g("vdd"), "vss"]),
+            Island(0.84, [f"{node}f", g("vdd"), "vss"]),
+            Island(2.0, ["vss", g(node, LOAD_LENGTH), "vss"])]
+
+
 def floorplan():
-    # read gate and the first stages
+    # read gate, the first inverter, the first starved stage and the second inverter
     first = {
         "p": [Island(0.84, ["go", g("rwl"), "vdd", g("rd"), "go"]),
               Island(2.0, ["a1", g("go"), "vdd", g("b1"), "a2"]),
-              Island(0.84, ["b1", g("a1"), "vdd", g("a2"), "b2"])],
-        "n": [Island(0.84, ["go", g("rwl"), "gs", g("rd"), "vss", g("vdd"), "b3f"]),
+              Island(0.84, ["vdd", g("a1"), "b1"])],
+        "n": [Island(0.84, ["go", g("rwl"), "gs", g("rd"), "vss"]),
               Island(1.0, ["a1", g("go"), "vss", g("b1"), "a2"]),
-              Island(1.0, ["b1", g("a1"), "b1s", g("speed"), "b1f"]),
-              Island(1.0, ["b2", g("a2"), "b2s", g("speed"), "b2f"]),
-              Island(0.42, ["b1s", g("vdd"), "vss", g("vdd"), "b2s"]),
-              Island(0.84, ["b1f", g("vdd"), "vss", g("vdd"), "b2f"])],
+              *starved(1, "a1")],
     }
 
-    # last stages, the MOS loads and the sae driver
+    # the other two starved stages, the inverter between them and the sae driver
     last = {
-        "p": [Island(2.0, ["a3", g("b2"), *fingers("vdd", "b3", "sae", 2)]),
-              Island(0.84, ["b3", g("a3"), "vdd"])],
-        "n": [Island(1.0, ["a3", g("b2"), "vss"]),
-              Island(1.0, ["b3", g("a3"), "b3s", g("speed"), "b3f"]),
-              Island(0.42, ["b3s", g("vdd"), "vss"]),
-              Island(2.0, ["sae", g("b3"), "vss", g("b1", LOAD_LENGTH), "vss", g("b2", LOAD_LENGTH), "vss",
-                           g("b3", LOAD_LENGTH), "vss"])],
+        "p": [Island(0.84, ["b2", g("a2"), "vdd", g("a3"), "b3"]),
+              Island(2.0, ["a3", g("b2"), *fingers("vdd", "b3", "sae", 2)])],
+        "n": [Island(1.0, ["b2", g("a2"), "b2s", g("speed"), "b2f"]),
+              Island(0.42, ["b2s", g("vdd"), "vss", g("vdd"), "b3s"]),
+              Island(0.84, ["b2f", g("vdd"), "vss", g("vdd"), "b3f"]),
+              Island(2.0, ["vss", g("b2", LOAD_LENGTH), "vss", g("b3", LOAD_LENGTH), "vss", g("b3"), "sae"]),
+              Island(1.0, ["a3", g("b2"), "vss"]),
+              Island(1.0, ["b3", g("a3"), "b3s", g("speed"), "b3f"])],
     }
     return first, last
 
@@ -47,7 +54,7 @@ def draw_delay(lib):
     x0, x1 = 0.0, WIDTH
 
     # met3 trunks between the bands
-    trunks = {"vss": 0.9, "vdd": 1.65, "speed": 2.4, "b1": 3.15, "b2": 3.9, "b3f": 4.65}
+    trunks = {"vss": 0.9, "vdd": 1.65, "speed": 2.4, "a2": 3.15}
     lower = draw_band(cell, 0.0, LEFT, x1, last, used, trunks, right_pins=["sae"])
     upper = draw_band(cell, snap(lower["top"] - RAIL_WIDTH), LEFT, x1, first, used, trunks,
                       left_pins=["rwl", "rd"], flip=True)
