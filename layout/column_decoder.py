@@ -97,7 +97,7 @@ def draw_column_decoder(lib):
     rows_x0 = LEFT
 
     # met3 trunks of the supplies and the selects
-    trunks = {"vss": 0.9, "vdd": 1.65, "sel0": 2.4, "sel1": 3.15, "sel2": 3.9, "sel3": 4.65}
+    trunks = {"vss": 0.9, "vdd": 1.65, "sel0": 9.4, "sel1": 10.15, "sel2": 10.9, "sel3": 11.65}
 
     # loads at the bottom, then the replica stage, the drivers and the selects, each band
     # sharing a rail with the one below
