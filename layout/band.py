@@ -259,6 +259,11 @@ def draw_band(cell, y0, x0, x1, rows, used, trunks, right_pins=(), left_pins=(),
         xs = list(reach[net])
         if net in trunks:
             via2(cell, trunks[net], y)
+
+            # fill the notch between the trunk via and a drop via close beside it
+            for x in reach[net]:
+                if abs(x - trunks[net]) < 0.6:
+                    rect(cell, "met2", min(x, trunks[net]) - 0.13, y - 0.14, max(x, trunks[net]) + 0.13, y + 0.14)
         rect(cell, "met2", min(xs) - 0.16, y - TRACK_WIDTH / 2, max(xs) + 0.16, y + TRACK_WIDTH / 2)
         extents[net] = (min(xs), max(xs), y)
 
