@@ -1,7 +1,9 @@
 # BHARS column decoder layout
 
+import gdstk
+
 from layout.band import RAIL_WIDTH, Island, draw_band, fingers, g, label, trunk, usage, via2
-from layout.devices import rect, snap, via1
+from layout.devices import LAYERS, rect, snap, via1
 from layout.sense import MET3, layer
 
 NAME = "bhars_column_decoder"
@@ -129,11 +131,12 @@ def draw_column_decoder(lib):
     # replica WWL: a met3 riser from the driver, met3 runs over the loads, then met2 runs
     # below them and up to the load gates' track
     driver_level = first_logic["tracks"]["rwwl"][2]
+    drawn_before = len(cell.polygons)
     via2(cell, riser_x, driver_level)
     layer(cell, MET3, riser_x - MET3_WIDTH / 2, run_top - MET3_WIDTH / 2, riser_x + MET3_WIDTH / 2, driver_level)
     riser = driver_level - run_top
     left_turn = snap(trunks["vss"] + 0.8)
-    end_x, end_y, met3_drawn = serpentine(cell, "met3", left_turn, riser_x, (riser_x, run_top), MET3_PITCH,
+    end_x, end_y, _ = serpentine(cell, "met3", left_turn, riser_x, (riser_x, run_top), MET3_PITCH,
                                           MET3_WIDTH, MET3_LENGTH - riser)
     via2(cell, end_x, end_y)
     first_run = snap(end_y - MET2_PITCH)
@@ -141,15 +144,20 @@ def draw_column_decoder(lib):
     load_track = geometry[0]["tracks"]["rwwl"]
     return_x = snap(rows_x0 + 0.15)
     budget = MET2_LENGTH - MET2_PITCH - (load_track[2] - geometry[0]["vss"])
-    far_x, far_y, met2_drawn = serpentine(cell, "met2", left_turn, riser_x, (end_x, first_run), MET2_PITCH,
+    far_x, far_y, _ = serpentine(cell, "met2", left_turn, riser_x, (end_x, first_run), MET2_PITCH,
                                           MET2_WIDTH, budget)
     if far_y < geometry[0]["vss"] + 0.6:
         raise ValueError("the met2 run of the replica WWL reaches the load band's rail")
     rect(cell, "met2", return_x - MET2_WIDTH / 2, far_y - MET2_WIDTH / 2, far_x, far_y + MET2_WIDTH / 2)
     rect(cell, "met2", return_x - MET2_WIDTH / 2, far_y, return_x + MET2_WIDTH / 2, load_track[2])
     rect(cell, "met2", return_x - MET2_WIDTH / 2, load_track[2] - 0.07, load_track[0], load_track[2] + 0.07)
-    replica_length = (snap(met3_drawn + riser),
-                      snap(met2_drawn + MET2_PITCH + (far_x - return_x) + (load_track[2] - far_y)))
+
+    # measure the drawn line as its merged area over its width
+    replica = cell.polygons[drawn_before:]
+    replica_length = []
+    for (number, datatype), width in ((MET3, MET3_WIDTH), (LAYERS["met2"], MET2_WIDTH)):
+        shapes = [shape for shape in replica if (shape.layer, shape.datatype) == (number, datatype)]
+        replica_length.append(snap(sum(shape.area() for shape in gdstk.boolean(shapes, [], "or")) / width))
 
     # ports
     for net in ("vdd", "vss"):
@@ -163,4 +171,4 @@ def draw_column_decoder(lib):
                 label(cell, net, "met2", x1 - 0.1, level)
     label(cell, "rwwl", "met2", load_track[0], load_track[2])
     rect(cell, "boundary", x0, 0.0, x1, top)
-    return cell, replica_length
+    return cell, tuple(replica_length)
