@@ -1,11 +1,11 @@
 # BHARS periphery logic bands
 
 from collections import Counter
-
-import gdstk
 from dataclasses import dataclass
 
-from layout.devices import contact_column, poly_contact, port, rect, snap, tap, via1
+import gdstk
+
+from layout.devices import contact_column, poly_contact, rect, snap, tap, via1
 from layout.sense import MET3, VIA2, layer
 
 # A band holds a pfet row over an nfet row with one routing channel between them. Every
@@ -26,7 +26,7 @@ FIRST_TRACK = 0.81         # diffusion edge to the nearest track
 RAIL_WIDTH = 0.48
 TAP_HEIGHT = 0.41
 TAP_GAP = 0.3
-NEAR = 0.41               # drops closer than this must not overlap
+NEAR = 0.41                # drops closer than this must not overlap
 TRUNK_WIDTH = 0.4
 
 
@@ -65,7 +65,7 @@ def usage(bands):
 
 
 def place(kind, islands, x0, used):
-    """Return the columns (x, net, contacted) and gates (x, net, length) of a row."""
+    """Return the columns (x, net, contacted, island) and gates (x, net, length, island) of a row."""
     columns, gates = [], []
     x = x0
     for island in islands:
@@ -116,10 +116,6 @@ def pack(intervals, above):
     tracks must lie below its own.
     """
     waiting = {net: {other for other in above.get(net, ()) if other in intervals} for net in intervals}
-    below_of = {net: set() for net in intervals}
-    for net, others in waiting.items():
-        for other in others:
-            below_of[other].add(net)
     blocking = {net: len([other for other in intervals if net in waiting[other]]) for net in intervals}
     placed, levels = {}, []
     while len(placed) < len(intervals):
@@ -344,7 +340,3 @@ def draw_row(cell, kind, islands, columns, gates, edge, rail_y, track_y, vias):
 
 def trunk(cell, x, low, high):
     layer(cell, MET3, x - TRUNK_WIDTH / 2, low, x + TRUNK_WIDTH / 2, high)
-
-
-def label(cell, name, layer_name, x, y):
-    port(cell, name, layer_name, x, y)

@@ -2,8 +2,8 @@
 
 import gdstk
 
-from layout.band import RAIL_WIDTH, Island, draw_band, fingers, g, label, trunk, usage, via2
-from layout.devices import LAYERS, rect, snap, via1
+from layout.band import RAIL_WIDTH, Island, draw_band, fingers, g, trunk, usage, via2
+from layout.devices import LAYERS, port, rect, snap, via1
 from layout.sense import MET3, layer
 
 NAME = "bhars_column_decoder"
@@ -161,14 +161,14 @@ def draw_column_decoder(lib):
 
     # ports
     for net in ("vdd", "vss"):
-        label(cell, net, "met1", rows_x0 + 0.3 if net == "vss" else x1 - 0.3,
+        port(cell, net, "met1", rows_x0 + 0.3 if net == "vss" else x1 - 0.3,
               geometry[-1][net] if net == "vdd" else geometry[0]["vss"])
     for band in geometry[1:]:
         for net, (low, high, level) in band["tracks"].items():
             if net in inputs:
-                label(cell, net, "met2", low, level)
+                port(cell, net, "met2", low, level)
             elif net in pins[:-1]:
-                label(cell, net, "met2", x1 - 0.1, level)
-    label(cell, "rwwl", "met2", load_track[0], load_track[2])
+                port(cell, net, "met2", x1 - 0.1, level)
+    port(cell, "rwwl", "met2", load_track[0], load_track[2])
     rect(cell, "boundary", x0, 0.0, x1, top)
     return cell, tuple(replica_length)

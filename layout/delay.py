@@ -1,7 +1,7 @@
 # BHARS sense enable delay layout
 
-from layout.band import RAIL_WIDTH, Island, draw_band, fingers, g, label, trunk, usage, via2
-from layout.devices import rect, snap
+from layout.band import RAIL_WIDTH, Island, draw_band, fingers, g, trunk, usage, via2
+from layout.devices import port, rect, snap
 from layout.sense import MET3, layer
 
 NAME = "bhars_delay"
@@ -46,6 +46,7 @@ def floorplan():
 
 
 def draw_delay(lib):
+    """Draw bhars_delay into lib, two bands that share their vdd rail; return the cell."""
     cell = lib.new_cell(NAME)
     first, last = floorplan()
     used = usage([first, last])
@@ -68,18 +69,17 @@ def draw_delay(lib):
         trunk(cell, x, low, high)
 
     # sae pad at the right edge for a wide strap
-    levels = [lower["tracks"]["sae"][2]]
+    level = lower["tracks"]["sae"][2]
     pad_x = snap(x1 - SAE_STRAP / 2 - 0.1)
-    for level in levels:
-        via2(cell, pad_x, level)
-    layer(cell, MET3, x1 - SAE_STRAP - 0.1, min(levels) - 0.6, x1 - 0.1, max(levels) + 0.6)
+    via2(cell, pad_x, level)
+    layer(cell, MET3, x1 - SAE_STRAP - 0.1, level - 0.6, x1 - 0.1, level + 0.6)
 
     # ports
-    label(cell, "sae", "met3", pad_x, min(levels))
-    label(cell, "vss", "met1", x0 + LEFT + 0.2, lower["vss"])
-    label(cell, "vdd", "met1", x0 + LEFT + 0.2, lower["vdd"])
+    port(cell, "sae", "met3", pad_x, level)
+    port(cell, "vss", "met1", x0 + LEFT + 0.2, lower["vss"])
+    port(cell, "vdd", "met1", x0 + LEFT + 0.2, lower["vdd"])
     for net in ("rwl", "rd"):
-        label(cell, net, "met2", upper["tracks"][net][0], upper["tracks"][net][2])
-    label(cell, "speed", "met3", trunks["speed"], lower["tracks"]["speed"][2])
+        port(cell, net, "met2", upper["tracks"][net][0], upper["tracks"][net][2])
+    port(cell, "speed", "met3", trunks["speed"], lower["tracks"]["speed"][2])
     rect(cell, "boundary", x0, 0.0, x1, upper["top"])
     return cell
