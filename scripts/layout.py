@@ -10,7 +10,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from layout.array import draw_array  # noqa: E402
 from layout.cell import HEIGHT, WIDTH, draw_cell, label_cell  # noqa: E402
 from layout.column import draw_column  # noqa: E402
+from layout.column_decoder import draw_column_decoder  # noqa: E402
 from layout.core import draw_core  # noqa: E402
+from layout.delay import draw_delay  # noqa: E402
 from layout.row_decoder import draw_row_decoder  # noqa: E402
 from layout.sense import draw_sense  # noqa: E402
 
@@ -49,6 +51,14 @@ def main():
     # row decoder in macro coordinates
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     write(draw_row_decoder(lib), folder)
+
+    # column decoder with its replica WWL, and the sense enable delay
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    decoder, (met3, met2) = draw_column_decoder(lib)
+    write(decoder, folder)
+    print(f"bhars_column_decoder: replica WWL {met3:.1f} um of met3 and {met2:.1f} um of met2")
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    write(draw_delay(lib), folder)
 
 
 if __name__ == "__main__":
