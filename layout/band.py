@@ -6,7 +6,6 @@ from dataclasses import dataclass
 import gdstk
 
 from layout.devices import contact_column, poly_contact, rect, snap, tap, via1
-from layout.sense import MET3, VIA2, layer
 
 # A band holds a pfet row over an nfet row with one routing channel between them. Every
 # gate contact and every source or drain that is not on the row's own rail drops on met1
@@ -140,9 +139,9 @@ def pack(intervals, above):
 
 def via2(cell, x, y):
     """Draw a met2-to-met3 via at (x, y), its met2 pad long along the track."""
-    layer(cell, VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    rect(cell, "via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
     rect(cell, "met2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
-    layer(cell, MET3, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    rect(cell, "met3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
 def channel(p_columns, p_gates, n_columns, n_gates, trunks, x0, x1, right_pins, left_pins):
@@ -339,4 +338,4 @@ def draw_row(cell, kind, islands, columns, gates, edge, rail_y, track_y, vias):
 
 
 def trunk(cell, x, low, high):
-    layer(cell, MET3, x - TRUNK_WIDTH / 2, low, x + TRUNK_WIDTH / 2, high)
+    rect(cell, "met3", x - TRUNK_WIDTH / 2, low, x + TRUNK_WIDTH / 2, high)

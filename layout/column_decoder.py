@@ -4,7 +4,6 @@ import gdstk
 
 from layout.band import RAIL_WIDTH, Island, draw_band, fingers, g, trunk, usage, via2
 from layout.devices import LAYERS, port, rect, snap, via1
-from layout.sense import MET3, layer
 
 NAME = "bhars_column_decoder"
 LEFT = 0.1
@@ -80,10 +79,7 @@ def serpentine(cell, layer_name, x0, x1, start, pitch, width, length):
 
 
 def draw(cell, layer_name, x0, y0, x1, y1):
-    if layer_name == "met3":
-        layer(cell, MET3, x0, y0, x1, y1)
-    else:
-        rect(cell, layer_name, x0, y0, x1, y1)
+    rect(cell, layer_name, x0, y0, x1, y1)
 
 
 def draw_column_decoder(lib):
@@ -133,7 +129,7 @@ def draw_column_decoder(lib):
     driver_level = first_logic["tracks"]["rwwl"][2]
     drawn_before = len(cell.polygons)
     via2(cell, riser_x, driver_level)
-    layer(cell, MET3, riser_x - MET3_WIDTH / 2, run_top - MET3_WIDTH / 2, riser_x + MET3_WIDTH / 2, driver_level)
+    rect(cell, "met3", riser_x - MET3_WIDTH / 2, run_top - MET3_WIDTH / 2, riser_x + MET3_WIDTH / 2, driver_level)
     riser = driver_level - run_top
     left_turn = snap(trunks["vss"] + 0.8)
     end_x, end_y, _ = serpentine(cell, "met3", left_turn, riser_x, (riser_x, run_top), MET3_PITCH,
@@ -155,7 +151,7 @@ def draw_column_decoder(lib):
     # measure the drawn line as its merged area over its width
     replica = cell.polygons[drawn_before:]
     replica_length = []
-    for (number, datatype), width in ((MET3, MET3_WIDTH), (LAYERS["met2"], MET2_WIDTH)):
+    for (number, datatype), width in ((LAYERS["met3"], MET3_WIDTH), (LAYERS["met2"], MET2_WIDTH)):
         shapes = [shape for shape in replica if (shape.layer, shape.datatype) == (number, datatype)]
         replica_length.append(snap(sum(shape.area() for shape in gdstk.boolean(shapes, [], "or")) / width))
 

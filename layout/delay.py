@@ -2,7 +2,6 @@
 
 from layout.band import RAIL_WIDTH, Island, draw_band, fingers, g, trunk, usage, via2
 from layout.devices import port, rect, snap
-from layout.sense import MET3, layer
 
 NAME = "bhars_delay"
 LEFT = 0.1
@@ -72,7 +71,7 @@ def draw_delay(lib):
     level = lower["tracks"]["sae"][2]
     pad_x = snap(x1 - SAE_STRAP / 2 - 0.1)
     via2(cell, pad_x, level)
-    layer(cell, MET3, x1 - SAE_STRAP - 0.1, level - 0.6, x1 - 0.1, level + 0.6)
+    rect(cell, "met3", x1 - SAE_STRAP - 0.1, level - 0.6, x1 - 0.1, level + 0.6)
 
     # ports
     port(cell, "sae", "met3", pad_x, level)
