@@ -91,3 +91,5 @@ puts [format "setup_slack_ns = %.4f" $setup]
 puts [format "hold_slack_ns = %.4f" $hold]
 puts [format "derate_late_pct = %.3f" [expr {($late - 1.0) * 100.0}]]
 puts [format "derate_early_pct = %.3f" [expr {(1.0 - $early) * 100.0}]]
+puts [format "slew_slack_ns = %.4f" [sta::max_slew_check_slack]]
+puts "slew_violations = [sta::max_slew_violation_count]"

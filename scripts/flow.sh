@@ -107,6 +107,8 @@ late=$(figure full derate_late_pct)
 early=$(figure full derate_early_pct)
 setup_low=$(figure low setup_slack_ns)
 hold_low=$(figure low hold_slack_ns)
+slew_low=$(figure low slew_slack_ns)
+slews_low=$(figure low slew_violations)
 derate=$(python3 -c "print(f'{min($late, $early):.3f}')")
 echo "flow: derate read back as $late % late and $early % early"
 times > "$run/cpu.txt"
@@ -119,3 +121,5 @@ echo "hold_slack_ns = $hold"
 echo "derate_pct = $derate"
 echo "setup_slack_low_ns = $setup_low"
 echo "hold_slack_low_ns = $hold_low"
+echo "slew_slack_low_ns = $slew_low"
+echo "slew_violations_low = $slews_low"
