@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import hashlib
 import re
 import subprocess
 import sys
@@ -17,6 +18,8 @@ CONFIG = ROOT / "signoff/bhars.toml"
 LIMITS = ROOT / "signoff/bhars.limits.toml"
 WORK = ROOT / "build/setuphold_work"
 TIMING_CSV = ROOT / "doc/setup_hold.csv"
+PROGRESS = WORK / "progress.csv"
+CONTROLLER = ROOT / "build/bhars_ctrl.spice"
 CAP_CSV = ROOT / "doc/pin_capacitance.csv"
 SIGNOFF = "signoff"
 
@@ -220,8 +223,9 @@ def measure_timing(config, limits, jobs, match=None):
         with print_lock:
             finished[case] = result
             if match is None:
-                write_csv(TIMING_CSV, table(corners, [(done, finished[done]) for done, _ in cases
-                                                      if done in finished]), quiet=True)
+                write_csv(PROGRESS, table(corners, [(done, finished[done]) for done, _ in cases
+                                                    if done in finished]),
+                          quiet=True, header=f"# controller {netlist_stamp()}")
         return case, result
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -234,12 +238,20 @@ def measure_timing(config, limits, jobs, match=None):
     return [row for row in rows if row["status"] != "closed"]
 
 
+def netlist_stamp():
+    return hashlib.sha256(CONTROLLER.read_bytes()).hexdigest()[:16]
+
+
 def earlier(cases):
-    """Closed figures of the CSV that match the cases, keyed like them."""
-    if not TIMING_CSV.exists():
+    """Closed figures of a stopped run on this same controller netlist, keyed like the cases."""
+    if not PROGRESS.exists():
         return {}
-    with open(TIMING_CSV) as handle:
-        rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
+    with open(PROGRESS) as handle:
+        lines = handle.read().splitlines()
+    if not lines or lines[0] != f"# controller {netlist_stamp()}":
+        say(f"setup and hold: {PROGRESS.relative_to(ROOT)} is of another controller netlist, not used")
+        return {}
+    rows = list(csv.DictReader(line for line in lines if not line.startswith("#")))
     wanted = {(corner, str(temp), mode, pin, "rise" if rising else "fall", figure):
               (corner, temp, mode, pin, rising, figure)
               for (corner, temp, mode, pin, rising, figure), _ in cases}
@@ -274,9 +286,9 @@ def table(corners, results):
     return rows
 
 
-def write_csv(path, rows, quiet=False):
+def write_csv(path, rows, quiet=False, header=HEADER):
     with open(path, "w", newline="") as handle:
-        handle.write(HEADER + "\n")
+        handle.write(header + "\n")
         writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
         writer.writeheader()
         writer.writerows(rows)
