@@ -245,16 +245,39 @@ Latch loop cut by the timer
    without a message. The SDC now names that arc, found from net en_q on the
    precharge gate, and stops if the pin is not found.
 
-Port slews over the limit in the low-voltage timing (open)
+Port slews over the limit in the low-voltage timing
    The flow repairs at the slow and fast full-speed corners only. Timed
-   afterwards on the ss, -40 C, 1.28 V library at the 40 ns period
-   (``timing_low.log`` of the flow bench, CI run of revision 09bdd24), pre_n
-   and wl_en leave their output buffers in 2.00 ns and 1.56 ns against the
-   1.5 ns that the SDC scales from the period, while the slacks stay at
-   0.84 ns setup and 2.45 ns hold. No row judges these slews, and nothing was
-   changed for them. The pattern_low benches drive the array from the
-   controller as yosys maps it, in the kit's cell transistors, without the
-   flow's port buffers, so they do not see these edges.
+   afterwards on the ss, -40 C, 1.28 V library at the 40 ns period (CI run of
+   revision 09bdd24), pre_n and wl_en left their ``buf_2`` port buffers in
+   2.00 ns and 1.56 ns against the 1.5 ns that the SDC scales from the
+   period. A tighter ``set_max_transition`` on the two ports did nothing,
+   because ``repair_design`` sizes a driver against its own pin's limit and
+   found none broken at 1.60 V. ``flow/enables.tcl``, hooked in after the
+   placement repair through ``POST_RESIZE_TCL``, now swaps both port buffers
+   for ``buf_8``. The low-voltage timing then has no transition over the
+   limit and 0.44 ns of slack on the worst (``scripts/flow.sh`` on revision
+   2f45356), and the row flow_low_slew holds it.
+
+Benches on a controller that the flow does not build
+   The benches simulated the controller as yosys maps it (22 cells), while
+   the flow synthesises the RTL again and adds port buffers, hold buffers and
+   a clock tree (89 cells), so the controller that LVS of the macro matches
+   was never simulated. ``make ctrl`` now runs the flow and writes
+   ``build/bhars_ctrl.spice`` from its ``6_final.v`` through the kit's cell
+   SPICE. The routed netlist lists its ports in another order and leaves the
+   clock tree's dummy load's output open, so the writer takes the fixed port
+   order and gives an open output a net of its own. With the routed
+   controller the access at ss, 0 and 85 C went from 3.19 to 3.08 ns at
+   full speed and from 7.21 to 6.95 ns at 1.3 V (``signoff sim`` of access
+   and access_low on revision 2cccf45, before the periphery was drawn).
+
+Controller floorplan for the macro
+   The 80 by 80 um die left the controller as wide as the decoders and delay
+   chain together. It is now 36 by 100 um, as tall as the array with its
+   periphery, with the macro's inputs on its left edge and the periphery's
+   nets on its right edge (``flow/pins.tcl``). A 30 um wide die failed in the
+   power grid (PDN-0185), because the platform's met4 straps need 28.8 um of
+   core width.
 
 Column decoder
 --------------
