@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 export TMPDIR := /tmp
 
-.PHONY: all ctrl dp_half logic gmid stimulus requirements test walk pattern layout picture crossings spread flow signoff clean
+.PHONY: all ctrl dp_half logic gmid stimulus requirements test walk pattern layout picture macro-picture lef crossings spread flow signoff clean
 
 all: ctrl
 
@@ -71,6 +71,14 @@ layout: requirements $(wildcard layout/*.py)
 # Picture of the drawn core, committed
 picture: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/gds/bhars_core.gds doc/bhars_core.png
+
+# Picture of the whole macro, committed
+macro-picture: ctrl layout
+	$(PYTHON_EXE) scripts/layout_png.py build/gds/bhars_macro.gds doc/bhars_macro.png
+
+# LEF abstract of the whole macro from its GDS, committed
+lef: ctrl layout
+	$(PYTHON) scripts/lef.py build/gds/bhars_macro.gds lef/bhars_macro.lef
 
 # Read-current spread of the drawn cell at every corner and supply, into benches/read_spread.inc
 spread: layout

@@ -1,5 +1,7 @@
 # BHARS array layout
 
+from collections import defaultdict
+
 import gdstk
 
 from layout.cell import WIDTH, WWL_X
@@ -28,14 +30,18 @@ SELECT_X = 1.675
 DATA_X = {"din": 3.565, "din_n": 4.45}
 LINES = {"din": -2.165, "din_n": -1.725, "col_n": -6.9}
 
-# pins at the left edge
+# pins at the left edge; every din line ends at one x, on met4, so the level above
+# can carry it on without a met3 pad in the way of the met3 buses
 PIN_X = -2.75
 BUS_LEFT = -2.95
-DATA_PIN_X = (-3.6, -4.4)
+DATA_LEFT = -4.45
 
 # straps below the sense amplifiers: level and width
 STRAPS = {"sae": (-41.0, 0.4), "vdd": (-41.8, 0.6), "vss": (-42.7, 0.6)}
 DOUT_Y = -43.2
+
+# um of wire drawn between the leaves, net by net and layer by layer
+WIRES = defaultdict(lambda: defaultdict(float))
 
 # layers whose shapes stop short of a column's sides and must be bridged where columns abut
 BRIDGED = ("nwell", "nsdm")
@@ -51,12 +57,16 @@ def column_x(bit, word):
     return snap(bit * GROUP + word * WIDTH)
 
 
-def horizontal(cell, layer, x0, x1, y, width, ends=0.0):
+def horizontal(cell, layer, x0, x1, y, width, ends=0.0, net=None):
     rect(cell, layer, min(x0, x1) - ends, y - width / 2, max(x0, x1) + ends, y + width / 2)
+    if net:
+        WIRES[net][layer] += abs(x1 - x0)
 
 
-def vertical(cell, layer, x, y0, y1, width, ends=0.0):
+def vertical(cell, layer, x, y0, y1, width, ends=0.0, net=None):
     rect(cell, layer, x - width / 2, min(y0, y1) - ends, x + width / 2, max(y0, y1) + ends)
+    if net:
+        WIRES[net][layer] += abs(y1 - y0)
 
 
 def sense_pins(sense, pins):
@@ -93,7 +103,7 @@ def draw_wwl(cell):
         xs = [column_x(bit, word) + WWL_X for bit in range(GROUPS)]
         for x in xs:
             via2(cell, x, level, narrow=True)
-        horizontal(cell, "met3", BUS_LEFT, xs[-1] + 0.2, level, BUS3_WIDTH)
+        horizontal(cell, "met3", BUS_LEFT, xs[-1] + 0.2, level, BUS3_WIDTH, net=f"wwl{word}")
         port(cell, f"wwl{word}", "met3", PIN_X, level)
 
 
@@ -103,9 +113,9 @@ def draw_selects(cell):
         xs = [column_x(bit, word) + SELECT_X for bit in range(GROUPS)]
         for x in xs:
             via1(cell, x, LINES["col_n"], horizontal=True)
-            vertical(cell, "met2", x, LINES["col_n"], level, 0.32)
+            vertical(cell, "met2", x, LINES["col_n"], level, 0.32, net=f"col_n{word}")
             via2(cell, x, level, narrow=True)
-        horizontal(cell, "met3", BUS_LEFT, xs[-1] + 0.2, level, BUS3_WIDTH)
+        horizontal(cell, "met3", BUS_LEFT, xs[-1] + 0.2, level, BUS3_WIDTH, net=f"col_n{word}")
         port(cell, f"col_n{word}", "met3", PIN_X, level)
 
 
@@ -120,24 +130,24 @@ def draw_data(cell):
             name = f"din_q{bit}" if net == "din" else f"din_qn{bit}"
             level = 2 * bit + side
 
-            # pin on a met3 pad at the left edge
-            x = DATA_PIN_X[side]
-            landing(cell, x, data_level(level))
-            port(cell, name, "met3", x, data_level(level))
+            # pin at the left edge
+            x = DATA_LEFT
+            port(cell, name, "met4", x + 0.1, data_level(level))
 
             # step down two levels at each group boundary passed
             for group in range(1, bit + 1):
                 jog = snap(group * GROUP - 0.1 + (level - 2) * JOG_PITCH)
-                horizontal(cell, "met4", x, jog, data_level(level), BUS4_WIDTH, ends=BUS4_WIDTH / 2)
-                vertical(cell, "met4", jog, data_level(level), data_level(level - 2), BUS4_WIDTH, ends=BUS4_WIDTH / 2)
+                horizontal(cell, "met4", x, jog, data_level(level), BUS4_WIDTH, ends=BUS4_WIDTH / 2, net=name)
+                vertical(cell, "met4", jog, data_level(level), data_level(level - 2), BUS4_WIDTH,
+                         ends=BUS4_WIDTH / 2, net=name)
                 x, level = jog, level - 2
 
             # drop to the data line of every column of the group
             drops = [column_x(bit, word) + DATA_X[net] for word in range(WORDS)]
-            horizontal(cell, "met4", x, drops[-1], data_level(level), BUS4_WIDTH)
+            horizontal(cell, "met4", x, drops[-1], data_level(level), BUS4_WIDTH, net=name)
             for drop in drops:
                 via1(cell, drop, LINES[net])
-                vertical(cell, "met2", drop, LINES[net], data_level(level), 0.26)
+                vertical(cell, "met2", drop, LINES[net], data_level(level), 0.26, net=name)
                 via2(cell, drop, data_level(level), narrow=True)
                 landing(cell, drop, data_level(level))
 
@@ -156,7 +166,7 @@ def draw_outputs(cell, risers):
             for word in range(1, WORDS):
                 x = column_x(bit, word) + source
                 if abs(x - riser) < 0.45:
-                    horizontal(cell, "met2", x, riser, level, 0.32, ends=0.13)
+                    horizontal(cell, "met2", x, riser, level, 0.32, ends=0.13, net=f"{net}{bit}")
                 else:
                     via1(cell, x, level)
 
@@ -169,7 +179,7 @@ def draw_bottom(cell, found, bottom):
             vertical(cell, "met1", x, bottom, level, 0.17)
             via1(cell, x, level)
             via2(cell, x, level)
-        horizontal(cell, "met3", BUS_LEFT, max(xs) + 0.2, level, width)
+        horizontal(cell, "met3", BUS_LEFT, max(xs) + 0.2, level, width, net=net)
         port(cell, net, "met3", PIN_X, level)
     for bit in range(GROUPS):
         x = snap(bit * GROUP + found["dout"][0])
@@ -191,6 +201,7 @@ def draw_edge(cell):
 def draw_array(lib, core, column, sense, pins):
     """Place four cores and twelve columns, and draw the buses, straps and pins between them."""
     array = lib.new_cell("bhars_array")
+    WIRES.clear()
     for bit in range(GROUPS):
         array.add(gdstk.Reference(core, (column_x(bit, 0), 0)))
         for word in range(1, WORDS):

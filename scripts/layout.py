@@ -12,7 +12,9 @@ from layout.cell import HEIGHT, WIDTH, draw_cell, label_cell  # noqa: E402
 from layout.column import draw_column  # noqa: E402
 from layout.column_decoder import draw_column_decoder  # noqa: E402
 from layout.core import draw_core  # noqa: E402
+from layout.controller import FLOW_GDS  # noqa: E402
 from layout.delay import draw_delay  # noqa: E402
+from layout.macro import draw_macro, write_wires  # noqa: E402
 from layout.row_decoder import draw_row_decoder  # noqa: E402
 from layout.sense import draw_sense  # noqa: E402
 
@@ -59,6 +61,20 @@ def main():
     print(f"bhars_column_decoder: replica WWL {met3:.1f} um of met3 and {met2:.1f} um of met2")
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     write(draw_delay(lib), folder)
+
+    # whole macro around the routed controller, once the flow has made it
+    if not FLOW_GDS.exists():
+        print(f"bhars_macro: not drawn, {FLOW_GDS} is missing (make ctrl)")
+        return
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    body = draw_cell(lib, "bhars_bitcell")
+    sense, pins = draw_sense(lib)
+    core = draw_core(lib, body, sense, pins)
+    array = draw_array(lib, core, draw_column(lib, body), sense, pins)
+    macro, wires = draw_macro(lib, array, draw_row_decoder(lib), draw_column_decoder(lib)[0], draw_delay(lib))
+    write(macro, folder)
+    write_wires(wires, folder / "bhars_macro_wires.json")
+    print(f"bhars_macro: wrote {folder / 'bhars_macro_wires.json'}")
 
 
 if __name__ == "__main__":

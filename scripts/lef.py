@@ -84,8 +84,8 @@ def main():
     pins = pins_of(tops[0])
     top = tops[0].copy("flat").flatten()
 
-    # size from the drawn boundary
-    boundary = top.get_polygons(layer=BOUNDARY[0], datatype=BOUNDARY[1])
+    # size from the boundary drawn in the top cell itself; the blocks below carry their own
+    boundary = tops[0].get_polygons(layer=BOUNDARY[0], datatype=BOUNDARY[1], depth=0)
     if len(boundary) != 1:
         fail(f"{gds}: expected one boundary shape on {BOUNDARY}, found {len(boundary)}")
     (x0, y0), (x1, y1) = boundary[0].bounding_box()
