@@ -7,6 +7,7 @@ from collections import defaultdict
 import gdstk
 
 from layout import array as array_layout
+from layout.cell import HEIGHT, VDD_X, VSS_X, WIDTH
 from layout.controller import load_controller
 from layout.devices import PORT_LABEL, port, rect, snap, square, via2, via3
 from layout.row_decoder import LINE_BOTTOM, LINE_HALF
@@ -67,6 +68,11 @@ ARRAY_STRAPS = {"vdd": (-2.6, 77.8), "vss": (-1.3, 76.4)}
 STRAP_LEVELS = {"vdd": -41.8, "vss": -42.7}
 STRIPE_RIGHT = 83.5
 VIA4 = 0.8
+
+# met4 straps over every column's met2 supply lines, with via stacks at these rows
+COLUMNS = 16
+STRAP_ROWS = (1, 5, 9, 13)
+STRAP_SPAN = (0.6, 61.6)
 
 
 class Wiring:
@@ -257,7 +263,23 @@ def draw_supplies(wiring, controller):
             wiring.stack(x, top, 4, 5)
             wiring.run(net, "met4", [(x, top), (x, STRAP_LEVELS[net])], 0.4)
             via3(cell, x, STRAP_LEVELS[net])
+    draw_array_straps(wiring, stripes)
     return stripes
+
+
+def draw_array_straps(wiring, stripes):
+    """Strap each column's met2 vdd and vss lines on met4, down to them at a few rows and up to the stripes."""
+    low, high = STRAP_SPAN
+    for column in range(COLUMNS):
+        for net, offset in (("vss", VSS_X), ("vdd", VDD_X)):
+            x = snap(column * WIDTH + offset)
+            wiring.run(net, "met4", [(x, low), (x, high)], 0.4)
+            crossings = [y for y in stripes[net] if low + 1 < y < high - 1]
+            rows = [snap((row + 0.5) * HEIGHT) for row in STRAP_ROWS]
+            for y in crossings + [y for y in rows if min(abs(y - c) for c in crossings) > 1.0]:
+                wiring.stack(x, y, 2, 4)
+            for y in crossings:
+                wiring.stack(x, y, 4, 5)
 
 
 def draw_ports(cell, controller, left_pins, stripes):
