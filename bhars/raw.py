@@ -88,7 +88,11 @@ def _ascii_values(text, count, points, path):
 def vector(vectors, name):
     """The vector v(name), under any of the spellings ngspice uses."""
     key = name.lower()
-    for spelling in (f"v({key})", key):
+
+    # a macro extracted flat keeps only the top instance's dot (xmacro.xg0c0.bl is xmacro.xg0c0_bl)
+    head, _, rest = key.partition(".")
+    flat = f"{head}.{rest.replace('.', '_')}" if rest else key
+    for spelling in (f"v({key})", key, f"v({flat})", flat):
         if spelling in vectors:
             return vectors[spelling]
     raise RawError(f"no vector {name} in the raw file")

@@ -127,12 +127,13 @@ def draw_channel(wiring, right_pins):
     xc, yc = CONTROLLER
     xd, yd = COLUMN_DECODER
     xl, yl = DELAY
-    edge = xc + 35.2
+    edge = xc + 36.0
     ends = defaultdict(list)
 
-    # controller leads on met3
+    # controller leads on met3, from the pin's inner end
     for net, y in right_pins.items():
         x, level = CHANNEL[net], snap(yc + y)
+        rect(wiring.cell, "met3", edge - 0.8, level - LEAD_WIDTH / 2, edge, level + LEAD_WIDTH / 2)
         wiring.run(net, "met3", [(edge, level), (x, level)], LEAD_WIDTH)
         via2(wiring.cell, x, level)
         ends[net].append(level)

@@ -51,6 +51,11 @@ def draw(gds, png):
         node.frame_color = colour
         node.dither_pattern = stipple
         node.transparent = stipple not in (0, 1)
+
+        # labels of the top cell only, since a placed standard cell would bury the picture in its own
+        if datatype == 5:
+            node.lower_hier_level = 0
+            node.upper_hier_level = 0
         view.insert_layer(view.end_layers(), node)
 
     # fit the long side to LONG_SIDE pixels, smaller until the file fits
