@@ -15,11 +15,11 @@ from layout.row_decoder import LINE_BOTTOM, LINE_HALF
 NAME = "bhars_macro"
 
 # block origins in array coordinates
-CONTROLLER = (-78.0, -36.0)
+CONTROLLER = (-75.6, -36.0)
 COLUMN_DECODER = (-27.1, -39.0)
 DELAY = (-31.5, 33.0)
 TOP = 66.2
-BOTTOM = -46.2
+BOTTOM = -45.8
 RIGHT = 83.84
 
 # column decoder pins, own coordinates: inputs start at x 0.04, outputs end at x 20.16
@@ -36,14 +36,13 @@ DELAY_SPEED = (2.4, 5.395)
 DELAY_SAE = (14.3, 6.315)
 DELAY_TRUNKS = {"vss": 0.9, "vdd": 1.65}
 
-# channel between the controller and the decoders, one met2 track a net, left to right;
-# din_q0 leaves the controller lowest, so it takes the first track and passes no din stack
-CHANNEL = {}
-for index, net in enumerate(["din_q0", "din_qn0", "din_q1", "din_qn1", "din_q2", "din_qn2", "din_q3", "din_qn3"]):
-    CHANNEL[net] = snap(-41.5 + 0.8 * index)
-for index, net in enumerate(["sae", "speed_q", "rd", "rwl", "row3", "row2", "row1", "row0", "wl_en", "pre_n",
-                             "col0", "col1", "wwl_en", "rwwl"]):
-    CHANNEL[net] = snap(-35.1 + 0.5 * index)
+# channel between the controller and the decoders, one met2 track a net, left to right.
+# din_q0 leaves the controller lowest, so it takes the first track and passes no din
+# stack, and neighbouring din tracks land two data levels apart, so their stacks clear.
+CHANNEL = {net: snap(-39.1 + 0.5 * index) for index, net in enumerate([
+    "din_q0", "din_q1", "din_q2", "din_q3", "din_qn0", "din_qn1", "din_qn2", "din_qn3",
+    "sae", "speed_q", "rd", "rwl", "row3", "row2", "row1", "row0", "wl_en", "pre_n",
+    "col0", "col1", "wwl_en", "rwwl"])}
 TRACK_WIDTH = 0.2
 LEAD_WIDTH = 0.3
 
@@ -60,7 +59,7 @@ BRIDGE = {"col_n0": -6.65, "col_n1": -6.2, "col_n2": -5.75, "col_n3": -5.3,
 
 # sae joins the array's strap from the channel, dout leaves under the array
 SAE_LEVEL = -41.0
-DOUT_LEVELS = (-43.75, -44.4, -45.05, -45.7)
+DOUT_LEVELS = (-43.65, -44.27, -44.89, -45.51)
 DOUT_PIN = -43.2
 
 # array supply straps: met4 from the met5 stripes to the met3 straps under the sense amplifiers
