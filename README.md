@@ -66,15 +66,58 @@ decoders and controller to these pins:
 | wl0 to wl15 | met1 | 0.1 | centre of each row's WL rail |
 | wwl0 to wwl3 | met3 | -2.75 | -0.45, -1.1, -1.75, -2.4 |
 | col_n0 to col_n3 | met3 | -2.75 | -7.3, -6.65, -6.0, -5.35 |
-| din_q0 to din_q3 | met3 | -3.6 | -4.6, -3.36, -2.12, -0.88 |
-| din_qn0 to din_qn3 | met3 | -4.4 | -3.98, -2.74, -1.5, -0.26 |
+| din_q0 to din_q3 | met4 | -4.45 (line end) | -4.6, -3.36, -2.12, -0.88 |
+| din_qn0 to din_qn3 | met4 | -4.45 (line end) | -3.98, -2.74, -1.5, -0.26 |
 | pre_n | met2 | -2.75 | -4.805 |
 | sae, vdd, vss | met3 | -2.75 | -41.0, -41.8, -42.7 |
 | dout0 to dout3 | met2 | 16.27, 37.23, 58.19, 79.15 | -43.2 |
 
-No configuration in `signoff/` checks the array yet.
+The din lines end on met4 without a met3 pad, because pads 0.62 um apart
+leave no room for a met3 lead to pass between them.
 
 ![Drawn core: sixteen cells, periphery and sense amplifier](doc/bhars_core.png)
+
+## Whole macro
+
+`layout/macro.py` places the array, the row decoder, the column decoder, the
+sense enable delay and the routed controller (the stock flow's GDS with the
+kit's own standard cells), and joins them by straight straps. The controller's
+outputs run on met3 to one met2 track each in a channel beside it, and from the
+tracks on met3 (or met4 for din) to the blocks. The column decoder sits under the
+row decoder and reaches the array's WWL and column-select buses through eight
+more tracks. The controller's met5 stripes run on across the macro, with via
+stacks to the decoders' and the delay's met3 trunks, met4 straps down to the
+sense amplifiers' supply straps, and met4 straps over every column's met2 supply
+lines. The macro is 159.44 by 112.0 um (17,857 um2, 69.8 um2 a bit), with its
+lower-left corner at the origin:
+
+| block | origin (um) |
+|---|---|
+| bhars_array, bhars_row_decoder | (75.6, 45.8) |
+| bhars_column_decoder | (48.5, 6.8) |
+| bhars_delay | (44.1, 78.8) |
+| bhars_ctrl | (0, 9.8) |
+
+Every port is on the left edge. The inputs are the controller's own met3 pins,
+dout0 to dout3 run under the array on met4, and vdd and vss are met5 stripes:
+
+| port | layer | y (um) |
+|---|---|---|
+| din3, din1, din2, din0 | met3 | 49.58, 50.94, 52.30, 53.66 |
+| addr0, addr2, addr4, addr1, addr5 | met3 | 55.02, 56.38, 57.74, 59.10, 60.46 |
+| speed, addr3 | met3 | 61.82, 63.18 |
+| clk, rst_n, en, we | met3 | 68.62, 69.98, 71.34, 72.70 |
+| dout0 to dout3 | met4 | 2.15, 1.53, 0.91, 0.29 |
+| vdd, vss | met5 (1.6 um) | 39.72, 26.12 |
+
+`signoff run signoff/bhars_macro.toml` checks the whole macro flat (DRC, LVS,
+extraction, LEF) and runs the seven-address walk on its extraction.
+`scripts/layout.py` also writes `build/gds/bhars_macro_wires.json`, the wire of
+each net on met2, met3 and met4 between the leaves. `make lef` writes
+`lef/bhars_macro.lef` from the GDS, and `make macro-picture` draws
+`doc/bhars_macro.png`.
+
+![Whole macro: controller, channel, decoders, delay and array](doc/bhars_macro.png)
 
 ## Model
 
