@@ -18,6 +18,9 @@ STYLE = [
     (68, 20, "met1", 0x1f77b4, 9),
     (68, 44, "via", 0x000000, 0),
     (69, 20, "met2", 0xff7f0e, 10),
+    (70, 20, "met3", 0x17becf, 11),
+    (71, 20, "met4", 0x8c564b, 12),
+    (72, 20, "met5", 0xe377c2, 13),
     (68, 5, "met1 label", 0x000000, 1),
     (235, 4, "boundary", 0x000000, 1),
 ]
@@ -48,6 +51,11 @@ def draw(gds, png):
         node.frame_color = colour
         node.dither_pattern = stipple
         node.transparent = stipple not in (0, 1)
+
+        # labels of the top cell only, since a placed standard cell would bury the picture in its own
+        if datatype == 5:
+            node.lower_hier_level = 0
+            node.upper_hier_level = 0
         view.insert_layer(view.end_layers(), node)
 
     # fit the long side to LONG_SIDE pixels, smaller until the file fits
