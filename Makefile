@@ -65,7 +65,7 @@ pattern: ctrl layout
 	$(SIGNOFF) sim signoff/bhars.toml pattern --corner $(CORNER) --out build/pattern
 
 # Drawn core, GDS under build/gds
-layout: requirements $(wildcard layout/*.py)
+layout: requirements $(wildcard layout/*.py) $(FLOW_RESULTS)/6_final.gds
 	$(PYTHON) scripts/layout.py build/gds
 
 # Picture of the drawn core, committed
