@@ -508,6 +508,63 @@ margin away.
 At sf the dual-port cell falls below the 120 mV that the specification asks
 of this macro.
 
+Layout and abstract
+-------------------
+
+The macro is drawn whole and its abstract is ``lef/bhars_macro.lef`` (MACRO
+bhars_macro, CLASS BLOCK), written from the GDS by ``make lef``. It is
+159.44 by 112.0 um, 17,857 um2 or 69.8 um2 a bit. The array with its sense
+amplifiers takes 36.5 um2 a bit and the controller 14.1, and the blocks' own
+boxes add up to about 58 um2 a bit before any channel, so the 40 um2 a bit
+that was the figure to beat is not reached. Every port lies on the left edge,
+0.8 um deep (1.6 um for the supplies); the offset is the pin's centre above the
+macro's lower-left corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 15 50
+
+   * - Pin
+     - Edge
+     - Metal
+     - Offset (um)
+   * - dout3, dout2, dout1, dout0
+     - left
+     - met4
+     - 0.29, 0.91, 1.53, 2.15
+   * - vss
+     - left
+     - met5
+     - 26.12
+   * - vdd
+     - left
+     - met5
+     - 39.72
+   * - din3, din1, din2, din0
+     - left
+     - met3
+     - 49.58, 50.94, 52.30, 53.66
+   * - addr0, addr2, addr4, addr1, addr5
+     - left
+     - met3
+     - 55.02, 56.38, 57.74, 59.10, 60.46
+   * - speed, addr3
+     - left
+     - met3
+     - 61.82, 63.18
+   * - clk, rst_n, en, we
+     - left
+     - met3
+     - 68.62, 69.98, 71.34, 72.70
+
+The abstract's obstructions cover every metal from li1 to met5 over the whole
+macro, except a spacing around each pin, so a router must not cross it. vdd
+and vss are one met5 pin each; inside, the controller's met5 stripes run on
+across the macro and tie down to the periphery and to met4 straps over every
+column's supply lines. ``signoff run signoff/bhars_macro.toml`` checks the
+layout flat with KLayout's and Magic's rules and netgen, checks the abstract
+against it, and runs the seven-address walk on its extraction.
+
 Plots
 -----
 
@@ -538,3 +595,9 @@ run of revision c694c21.
 
    The drawn core: sixteen cells, precharge, write driver, mux leg and sense
    amplifier.
+
+.. figure:: bhars_macro.png
+
+   The whole macro: the routed controller on the left, the strap channel, the
+   column decoder, the delay chain, the row decoder and the array with its
+   four sense amplifiers.
