@@ -223,8 +223,8 @@ Review of the drawn core, the model and the datasheet
 A fourth review read the drawn core, the model and the datasheet and ran the
 README's commands and nine whole-macro runs on a fresh clone. It found no
 function fault, but found W1 to W9, figures that rested on less than they
-claimed. W2 and W5 concern the routed controller and go with the whole macro's
-layout, and stand in ``signoff/pending`` until then.
+claimed. W2 and W5 concern the routed controller and were taken up with the
+whole macro's layout.
 
 .. list-table::
    :header-rows: 1
@@ -248,6 +248,20 @@ layout, and stand in ``signoff/pending`` until then.
      - access, access_low and model at every corner; the reference runs at
        ss, 0 C outside CI (Design notes, "Access set by the integration
        method")
+   * - W2
+     - The benches simulated the controller as yosys maps it, while the flow
+       routes it with port buffers, hold buffers and a clock tree, and at ss
+       1.28 V its pre_n and wl_en left in 2.00 and 1.56 ns against the SDC's
+       1.5 ns; what LVS of the macro matches and what the benches simulate
+       would differ.
+     - the simulated netlist is not the one drawn
+     - ``make ctrl`` runs the flow and writes the controller's SPICE from its
+       routed netlist, which every bench simulates and the macro places; the
+       flow swaps the pre_n and wl_en port buffers for ``buf_8`` after its
+       placement repair, and the low-voltage timing has no transition over the
+       limit.
+     - LVS of the whole macro (``signoff/bhars_macro.toml``); the row
+       flow_low_slew; every bench of ``signoff/bhars.toml``
    * - W3
      - read_fail was P = Q(S / sqrt(sigma_off^2 + (S sigma_I / mu_I)^2)),
        close to Q(mu_I / sigma_I), the Gaussian chance that a cell's read
@@ -277,6 +291,16 @@ layout, and stand in ``signoff/pending`` until then.
        model's split to the macro's within 15 %.
      - model at every corner, 0 and 85 C, both modes;
        ``tests/test_model.py`` and ``tests/test_model_bench.py``
+   * - W5
+     - The datasheet's setup and hold came from bisections at ss, 0 C and ff,
+       85 C only, with 1 ps of hold margin at ss, 1.3 V.
+     - optimistic figure
+     - ``make setup-hold`` bisects every input figure at every corner at 0 and
+       85 C in both modes on the routed controller, and the datasheet quotes
+       the worst of each input plus the bisection step plus a guard band, with
+       the corners that were bisected.
+     - ``make setup-hold``, outside CI, recorded in ``doc/setup_hold.csv``;
+       the figures not yet bisected stand in ``signoff/pending``
    * - W6
      - The offset came from the schematic amplifier, while the drawn one
        coupled sae into sbl with 0.468 fF and into sblb with 0.230 fF, about
