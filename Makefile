@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 export TMPDIR := /tmp
 
-.PHONY: all ctrl dp_half logic gmid stimulus requirements test walk pattern layout picture crossings spread flow signoff clean
+.PHONY: all ctrl dp_half logic gmid stimulus requirements test walk pattern layout wires picture crossings spread flow signoff clean
 
 all: ctrl
 
@@ -67,6 +67,11 @@ pattern: ctrl layout
 # Drawn core, GDS under build/gds
 layout: requirements $(wildcard layout/*.py)
 	$(PYTHON) scripts/layout.py build/gds
+
+# Macro netlist with its wire loads, committed; the wire file is estimated
+# from the array's own wires and straps of an assumed floorplan
+wires: ctrl layout
+	$(PYTHON) scripts/macro_wires.py --estimate
 
 # Picture of the drawn core, committed
 picture: layout

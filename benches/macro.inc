@@ -11,6 +11,6 @@
 .include ../spice/bhars_column_decoder.spice
 .include ../spice/bhars_delay.spice
 .include ../build/bhars_ctrl.spice
-.include ../spice/bhars_macro.spice
+.include ../spice/bhars_macro_wired.spice
 
 .include macro_top.inc

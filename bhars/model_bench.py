@@ -178,7 +178,7 @@ def measure_mode(mode, base, common):
             split_b, need(sense, f"output_{direction}_b_ns", "sense") * 1e-9)
 
     macro_setup = setup + [
-        f".include {ROOT / 'spice' / 'bhars_macro.spice'}",
+        f".include {ROOT / 'spice' / 'bhars_macro_wired.spice'}",
         f".include {ROOT / 'benches' / 'macro_top.inc'}",
         f".include {ROOT / 'benches' / 'stimulus' / stimulus}",
         f".include {ROOT / 'benches' / 'stimulus' / 'array_state.inc'}",

@@ -40,6 +40,9 @@ DOUT_Y = -43.2
 # layers whose shapes stop short of a column's sides and must be bridged where columns abut
 BRIDGED = ("nwell", "nsdm")
 
+# drawn length of each wire between the leaves, by net and layer, filled by draw_array
+WIRES = {}
+
 
 def landing(cell, x, y):
     """Draw a via3 on a met3 pad large enough to stand alone."""
@@ -51,12 +54,20 @@ def column_x(bit, word):
     return snap(bit * GROUP + word * WIDTH)
 
 
-def horizontal(cell, layer, x0, x1, y, width, ends=0.0):
+def record(net, layer, length):
+    if net is not None:
+        layers = WIRES.setdefault(net, {})
+        layers[layer] = snap(layers.get(layer, 0.0) + length)
+
+
+def horizontal(cell, layer, x0, x1, y, width, ends=0.0, net=None):
     rect(cell, layer, min(x0, x1) - ends, y - width / 2, max(x0, x1) + ends, y + width / 2)
+    record(net, layer, abs(x1 - x0) + 2 * ends)
 
 
-def vertical(cell, layer, x, y0, y1, width, ends=0.0):
+def vertical(cell, layer, x, y0, y1, width, ends=0.0, net=None):
     rect(cell, layer, x - width / 2, min(y0, y1) - ends, x + width / 2, max(y0, y1) + ends)
+    record(net, layer, abs(y1 - y0) + 2 * ends)
 
 
 def sense_pins(sense, pins):
@@ -93,7 +104,7 @@ def draw_wwl(cell):
         xs = [column_x(bit, word) + WWL_X for bit in range(GROUPS)]
         for x in xs:
             via2(cell, x, level, narrow=True)
-        horizontal(cell, "met3", BUS_LEFT, xs[-1] + 0.2, level, BUS3_WIDTH)
+        horizontal(cell, "met3", BUS_LEFT, xs[-1] + 0.2, level, BUS3_WIDTH, net=f"wwl{word}")
         port(cell, f"wwl{word}", "met3", PIN_X, level)
 
 
@@ -103,9 +114,9 @@ def draw_selects(cell):
         xs = [column_x(bit, word) + SELECT_X for bit in range(GROUPS)]
         for x in xs:
             via1(cell, x, LINES["col_n"], horizontal=True)
-            vertical(cell, "met2", x, LINES["col_n"], level, 0.32)
+            vertical(cell, "met2", x, LINES["col_n"], level, 0.32, net=f"col_n{word}")
             via2(cell, x, level, narrow=True)
-        horizontal(cell, "met3", BUS_LEFT, xs[-1] + 0.2, level, BUS3_WIDTH)
+        horizontal(cell, "met3", BUS_LEFT, xs[-1] + 0.2, level, BUS3_WIDTH, net=f"col_n{word}")
         port(cell, f"col_n{word}", "met3", PIN_X, level)
 
 
@@ -128,16 +139,17 @@ def draw_data(cell):
             # step down two levels at each group boundary passed
             for group in range(1, bit + 1):
                 jog = snap(group * GROUP - 0.1 + (level - 2) * JOG_PITCH)
-                horizontal(cell, "met4", x, jog, data_level(level), BUS4_WIDTH, ends=BUS4_WIDTH / 2)
-                vertical(cell, "met4", jog, data_level(level), data_level(level - 2), BUS4_WIDTH, ends=BUS4_WIDTH / 2)
+                horizontal(cell, "met4", x, jog, data_level(level), BUS4_WIDTH, ends=BUS4_WIDTH / 2, net=name)
+                vertical(cell, "met4", jog, data_level(level), data_level(level - 2), BUS4_WIDTH,
+                         ends=BUS4_WIDTH / 2, net=name)
                 x, level = jog, level - 2
 
             # drop to the data line of every column of the group
             drops = [column_x(bit, word) + DATA_X[net] for word in range(WORDS)]
-            horizontal(cell, "met4", x, drops[-1], data_level(level), BUS4_WIDTH)
+            horizontal(cell, "met4", x, drops[-1], data_level(level), BUS4_WIDTH, net=name)
             for drop in drops:
                 via1(cell, drop, LINES[net])
-                vertical(cell, "met2", drop, LINES[net], data_level(level), 0.26)
+                vertical(cell, "met2", drop, LINES[net], data_level(level), 0.26, net=name)
                 via2(cell, drop, data_level(level), narrow=True)
                 landing(cell, drop, data_level(level))
 
@@ -152,11 +164,12 @@ def draw_outputs(cell, risers):
         for net, source in zip(MUX_OUTPUTS, MUX_X):
             level = OUTPUT_LEVELS[net]
             riser = column_x(bit, 0) + risers[net]
-            horizontal(cell, "met1", column_x(bit, 0) + source, column_x(bit, WORDS - 1) + source, level, 0.3, ends=0.15)
+            horizontal(cell, "met1", column_x(bit, 0) + source, column_x(bit, WORDS - 1) + source, level, 0.3, ends=0.15,
+                       net=f"{net}{bit}")
             for word in range(1, WORDS):
                 x = column_x(bit, word) + source
                 if abs(x - riser) < 0.45:
-                    horizontal(cell, "met2", x, riser, level, 0.32, ends=0.13)
+                    horizontal(cell, "met2", x, riser, level, 0.32, ends=0.13, net=f"{net}{bit}")
                 else:
                     via1(cell, x, level)
 
@@ -166,14 +179,14 @@ def draw_bottom(cell, found, bottom):
     for net, (level, width) in STRAPS.items():
         xs = [bit * GROUP + x for bit in range(GROUPS) for x in found[net]]
         for x in xs:
-            vertical(cell, "met1", x, bottom, level, 0.17)
+            vertical(cell, "met1", x, bottom, level, 0.17, net=net)
             via1(cell, x, level)
             via2(cell, x, level)
-        horizontal(cell, "met3", BUS_LEFT, max(xs) + 0.2, level, width)
+        horizontal(cell, "met3", BUS_LEFT, max(xs) + 0.2, level, width, net=net)
         port(cell, net, "met3", PIN_X, level)
     for bit in range(GROUPS):
         x = snap(bit * GROUP + found["dout"][0])
-        vertical(cell, "met1", x, bottom, DOUT_Y, 0.17)
+        vertical(cell, "met1", x, bottom, DOUT_Y, 0.17, net=f"dout{bit}")
         via1(cell, x, DOUT_Y)
         port(cell, f"dout{bit}", "met2", x, DOUT_Y)
 
@@ -181,7 +194,7 @@ def draw_bottom(cell, found, bottom):
 def draw_edge(cell):
     """Bring pre_n out to a met2 pin at the left edge and label the WLs where the rails start."""
     level = -4.805
-    horizontal(cell, "met1", BUS_LEFT, 0, level, 0.23)
+    horizontal(cell, "met1", BUS_LEFT, 0, level, 0.23, net="pre_n")
     via1(cell, PIN_X, level, horizontal=True)
     port(cell, "pre_n", "met2", PIN_X, level)
     for row in range(ROWS):
@@ -191,6 +204,7 @@ def draw_edge(cell):
 def draw_array(lib, core, column, sense, pins):
     """Place four cores and twelve columns, and draw the buses, straps and pins between them."""
     array = lib.new_cell("bhars_array")
+    WIRES.clear()
     for bit in range(GROUPS):
         array.add(gdstk.Reference(core, (column_x(bit, 0), 0)))
         for word in range(1, WORDS):

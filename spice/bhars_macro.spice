@@ -16,99 +16,23 @@ xg0c0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wwl0
 xg0c1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wwl1 pre_n col_n1 din_q0 din_qn0 sbl0 sblb0 bl0_1 blb0_1 vdd vss bhars_column
 xg0c2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wwl2 pre_n col_n2 din_q0 din_qn0 sbl0 sblb0 bl0_2 blb0_2 vdd vss bhars_column
 xg0c3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wwl3 pre_n col_n3 din_q0 din_qn0 sbl0 sblb0 bl0_3 blb0_3 vdd vss bhars_column
-* bitline wire of the schematic columns, 16 drawn cells of 3.87 um, 62 um at 0.15 fF/um
-cbl0_1 bl0_1 vss 9.3f
-cblb0_1 blb0_1 vss 9.3f
-cbl0_2 bl0_2 vss 9.3f
-cblb0_2 blb0_2 vss 9.3f
-cbl0_3 bl0_3 vss 9.3f
-cblb0_3 blb0_3 vss 9.3f
-* sense pair wire, 22 um
-csbl0 sbl0 vss 3.3f
-csblb0 sblb0 vss 3.3f
 
 * bit 1: columns 4 to 7, word c in column 4+c
 xg1c0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wwl0 pre_n col_n0 din_q1 din_qn1 sbl1 sblb1 sae dout1 vdd vss bhars_core
 xg1c1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wwl1 pre_n col_n1 din_q1 din_qn1 sbl1 sblb1 bl1_1 blb1_1 vdd vss bhars_column
 xg1c2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wwl2 pre_n col_n2 din_q1 din_qn1 sbl1 sblb1 bl1_2 blb1_2 vdd vss bhars_column
 xg1c3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wwl3 pre_n col_n3 din_q1 din_qn1 sbl1 sblb1 bl1_3 blb1_3 vdd vss bhars_column
-* bitline wire of the schematic columns, 16 drawn cells of 3.87 um, 62 um at 0.15 fF/um
-cbl1_1 bl1_1 vss 9.3f
-cblb1_1 blb1_1 vss 9.3f
-cbl1_2 bl1_2 vss 9.3f
-cblb1_2 blb1_2 vss 9.3f
-cbl1_3 bl1_3 vss 9.3f
-cblb1_3 blb1_3 vss 9.3f
-* sense pair wire, 22 um
-csbl1 sbl1 vss 3.3f
-csblb1 sblb1 vss 3.3f
 
 * bit 2: columns 8 to 11, word c in column 8+c
 xg2c0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wwl0 pre_n col_n0 din_q2 din_qn2 sbl2 sblb2 sae dout2 vdd vss bhars_core
 xg2c1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wwl1 pre_n col_n1 din_q2 din_qn2 sbl2 sblb2 bl2_1 blb2_1 vdd vss bhars_column
 xg2c2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wwl2 pre_n col_n2 din_q2 din_qn2 sbl2 sblb2 bl2_2 blb2_2 vdd vss bhars_column
 xg2c3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wwl3 pre_n col_n3 din_q2 din_qn2 sbl2 sblb2 bl2_3 blb2_3 vdd vss bhars_column
-* bitline wire of the schematic columns, 16 drawn cells of 3.87 um, 62 um at 0.15 fF/um
-cbl2_1 bl2_1 vss 9.3f
-cblb2_1 blb2_1 vss 9.3f
-cbl2_2 bl2_2 vss 9.3f
-cblb2_2 blb2_2 vss 9.3f
-cbl2_3 bl2_3 vss 9.3f
-cblb2_3 blb2_3 vss 9.3f
-* sense pair wire, 22 um
-csbl2 sbl2 vss 3.3f
-csblb2 sblb2 vss 3.3f
 
 * bit 3: columns 12 to 15, word c in column 12+c
 xg3c0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wwl0 pre_n col_n0 din_q3 din_qn3 sbl3 sblb3 sae dout3 vdd vss bhars_core
 xg3c1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wwl1 pre_n col_n1 din_q3 din_qn3 sbl3 sblb3 bl3_1 blb3_1 vdd vss bhars_column
 xg3c2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wwl2 pre_n col_n2 din_q3 din_qn3 sbl3 sblb3 bl3_2 blb3_2 vdd vss bhars_column
 xg3c3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wwl3 pre_n col_n3 din_q3 din_qn3 sbl3 sblb3 bl3_3 blb3_3 vdd vss bhars_column
-* bitline wire of the schematic columns, 16 drawn cells of 3.87 um, 62 um at 0.15 fF/um
-cbl3_1 bl3_1 vss 9.3f
-cblb3_1 blb3_1 vss 9.3f
-cbl3_2 bl3_2 vss 9.3f
-cblb3_2 blb3_2 vss 9.3f
-cbl3_3 bl3_3 vss 9.3f
-cblb3_3 blb3_3 vss 9.3f
-* sense pair wire, 22 um
-csbl3 sbl3 vss 3.3f
-csblb3 sblb3 vss 3.3f
 
-* wordline wire over the 12 schematic columns of 5.24 um, 63 um at 0.15 fF/um;
-* the drawn cores carry their own
-cwl0 wl0 vss 9.4f
-cwl1 wl1 vss 9.4f
-cwl2 wl2 vss 9.4f
-cwl3 wl3 vss 9.4f
-cwl4 wl4 vss 9.4f
-cwl5 wl5 vss 9.4f
-cwl6 wl6 vss 9.4f
-cwl7 wl7 vss 9.4f
-cwl8 wl8 vss 9.4f
-cwl9 wl9 vss 9.4f
-cwl10 wl10 vss 9.4f
-cwl11 wl11 vss 9.4f
-cwl12 wl12 vss 9.4f
-cwl13 wl13 vss 9.4f
-cwl14 wl14 vss 9.4f
-cwl15 wl15 vss 9.4f
-
-* write wordline wire, four columns of 62 um and 84 um across at 0.15 fF/um;
-* wwl0 runs down the drawn cores, which carry their own column wire
-cwwl0 wwl0 vss 12.6f
-cwwl1 wwl1 vss 50f
-cwwl2 wwl2 vss 50f
-cwwl3 wwl3 vss 50f
-
-* precharge line, 63 um across the schematic columns
-cpre pre_n vss 9.4f
-
-* sense enable and column selects along the periphery row, four bit groups of
-* 20.96 um, 84 um at 0.15 fF/um; the drawn cores carry their own
-csae sae vss 12.6f
-ccol_n0 col_n0 vss 12.6f
-ccol_n1 col_n1 vss 12.6f
-ccol_n2 col_n2 vss 12.6f
-ccol_n3 col_n3 vss 12.6f
 .ends
