@@ -16,7 +16,6 @@ rwl word_src wl 1k
 rwwl vss wwl 1k
 
 xcell bl blb wl wwl vdd vss bhars_cell
-cwl wl vss 1f
 
 * q holds 0, so BL discharges
 .ic v(xcell.q)=0 v(xcell.qb)={vdd}

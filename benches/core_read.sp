@@ -18,9 +18,6 @@
 xcore wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wwl pre_n col_n din din_n
 + sbl sblb sae dout vdd vss bhars_core
 
-* bitline wire, 48 um at 0.15 fF/um on the core's inner bitlines
-cbl xcore.bl vss 7f
-cblb xcore.blb vss 7f
 
 * every cell holds 1, so the read of 0 sees the most leakage onto BLB
 .ic v(xcore.xcol.xr0.q)={vdd} v(xcore.xcol.xr0.qb)=0

@@ -51,9 +51,8 @@ cwl3_far wl3_far 0 6.5f
 rwl4 wl4 wl4_far 80
 cwl4_near wl4 0 6.5f
 cwl4_far wl4_far 0 6.5f
+* row 5's sixteen extracted cells carry its wire capacitance
 rwl5 wl5 wl5_far 80
-cwl5_near wl5 0 6.5f
-cwl5_far wl5_far 0 6.5f
 rwl6 wl6 wl6_far 80
 cwl6_near wl6 0 6.5f
 cwl6_far wl6_far 0 6.5f
@@ -183,10 +182,11 @@ xlwl15_3 0 wl15_far 0 0 sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.484
 
 * write word line wires and loads
 * Each WWL carries 128 write-access gates (row 5 puts 8 of them in real cells),
-* 8 write-driver gates of 1.0 um and 41 fF of wire.
+* 8 write-driver gates of 1.0 um and 41 fF of wire, of which the four extracted
+* cells of row 5 carry about 5 fF.
 rwwl0 wwl0 wwl0_far 120
 cwwl0_near wwl0 0 20.5f
-cwwl0_far wwl0_far 0 20.5f
+cwwl0_far wwl0_far 0 15.5f
 xlwwl0_0 0 wwl0_far 0 0 sky130_fd_pr__nfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 pd=21.78 ps=21.78
 xlwwl0_1 0 wwl0_far 0 0 sky130_fd_pr__nfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 pd=21.78 ps=21.78
 xlwwl0_2 0 wwl0_far 0 0 sky130_fd_pr__nfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 pd=21.78 ps=21.78
@@ -197,7 +197,7 @@ xlwwl0_6 0 wwl0_far 0 0 sky130_fd_pr__nfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 
 xlwwl0_7 0 wwl0_far 0 0 sky130_fd_pr__nfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 pd=21.78 ps=21.78
 rwwl1 wwl1 wwl1_far 120
 cwwl1_near wwl1 0 20.5f
-cwwl1_far wwl1_far 0 20.5f
+cwwl1_far wwl1_far 0 15.5f
 xlwwl1_0 0 wwl1_far 0 0 sky130_fd_pr__nfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 pd=21.78 ps=21.78
 xlwwl1_1 0 wwl1_far 0 0 sky130_fd_pr__nfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 pd=21.78 ps=21.78
 xlwwl1_2 0 wwl1_far 0 0 sky130_fd_pr__nfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 pd=21.78 ps=21.78
@@ -208,7 +208,7 @@ xlwwl1_6 0 wwl1_far 0 0 sky130_fd_pr__nfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 
 xlwwl1_7 0 wwl1_far 0 0 sky130_fd_pr__nfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 pd=21.78 ps=21.78
 rwwl2 wwl2 wwl2_far 120
 cwwl2_near wwl2 0 20.5f
-cwwl2_far wwl2_far 0 20.5f
+cwwl2_far wwl2_far 0 15.5f
 xlwwl2_0 0 wwl2_far 0 0 sky130_fd_pr__nfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 pd=21.78 ps=21.78
 xlwwl2_1 0 wwl2_far 0 0 sky130_fd_pr__nfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 pd=21.78 ps=21.78
 xlwwl2_2 0 wwl2_far 0 0 sky130_fd_pr__nfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 pd=21.78 ps=21.78
@@ -219,7 +219,7 @@ xlwwl2_6 0 wwl2_far 0 0 sky130_fd_pr__nfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 
 xlwwl2_7 0 wwl2_far 0 0 sky130_fd_pr__nfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 pd=21.78 ps=21.78
 rwwl3 wwl3 wwl3_far 120
 cwwl3_near wwl3 0 20.5f
-cwwl3_far wwl3_far 0 20.5f
+cwwl3_far wwl3_far 0 15.5f
 xlwwl3_0 0 wwl3_far 0 0 sky130_fd_pr__nfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 pd=21.78 ps=21.78
 xlwwl3_1 0 wwl3_far 0 0 sky130_fd_pr__nfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 pd=21.78 ps=21.78
 xlwwl3_2 0 wwl3_far 0 0 sky130_fd_pr__nfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 pd=21.78 ps=21.78

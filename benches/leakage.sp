@@ -51,39 +51,7 @@ xc12 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15  wwl 
 xc13 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15  wwl pre_n col_n din din_n sbl3 sblb3 bl13 blb13 vdd 0 bhars_column
 xc14 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15  wwl pre_n col_n din din_n sbl3 sblb3 bl14 blb14 vdd 0 bhars_column
 xc15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15  wwl pre_n col_n din din_n sbl3 sblb3 bl15 blb15 vdd 0 bhars_column
-* bitline wire
-cbl0 bl0 0 7f
-cblb0 blb0 0 7f
-cbl1 bl1 0 7f
-cblb1 blb1 0 7f
-cbl2 bl2 0 7f
-cblb2 blb2 0 7f
-cbl3 bl3 0 7f
-cblb3 blb3 0 7f
-cbl4 bl4 0 7f
-cblb4 blb4 0 7f
-cbl5 bl5 0 7f
-cblb5 blb5 0 7f
-cbl6 bl6 0 7f
-cblb6 blb6 0 7f
-cbl7 bl7 0 7f
-cblb7 blb7 0 7f
-cbl8 bl8 0 7f
-cblb8 blb8 0 7f
-cbl9 bl9 0 7f
-cblb9 blb9 0 7f
-cbl10 bl10 0 7f
-cblb10 blb10 0 7f
-cbl11 bl11 0 7f
-cblb11 blb11 0 7f
-cbl12 bl12 0 7f
-cblb12 blb12 0 7f
-cbl13 bl13 0 7f
-cblb13 blb13 0 7f
-cbl14 bl14 0 7f
-cblb14 blb14 0 7f
-cbl15 bl15 0 7f
-cblb15 blb15 0 7f
+* sense pair wire
 csbl0 sbl0 0 3.3f
 csblb0 sblb0 0 3.3f
 csbl1 sbl1 0 3.3f

@@ -10,8 +10,10 @@
 * word line and replica from equal WL drivers
 xwp wl_near wl_in vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 xwn wl_near wl_in vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* the wire over the eleven columns that xwload stands for, 58 um at 0.15 fF/um;
+* the four extracted columns and the meter cell carry their own
 rwire wl_near wl 80
-cwl wl vss 13f
+cwl wl vss 8.6f
 xwload vss wl vss vss sky130_fd_pr__nfet_01v8 w=9.24 l=0.15 ad=2.68 as=2.68 pd=19.06 ps=19.06
 xrp rwl_near wl_in vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 xrn rwl_near wl_in vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -28,14 +30,6 @@ xc0 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl vss pre_n vss
 xc1 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl vss pre_n vdd vss vss sbl sblb bl1 blb1 vdd vss bhars_column
 xc2 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl vss pre_n vdd vss vss sbl sblb bl2 blb2 vdd vss bhars_column
 xc3 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl vss pre_n vdd vss vss sbl sblb bl3 blb3 vdd vss bhars_column
-cbl0 bl0 vss 7f
-cblb0 blb0 vss 7f
-cbl1 bl1 vss 7f
-cblb1 blb1 vss 7f
-cbl2 bl2 vss 7f
-cblb2 blb2 vss 7f
-cbl3 bl3 vss 7f
-cblb3 blb3 vss 7f
 csbl sbl vss 3.3f
 csblb sblb vss 3.3f
 

@@ -52,8 +52,8 @@ xmux1 vdd vdd sbl sblb col_n1 vdd bhars_mux
 xmux2 vdd vdd sbl sblb col_n2 vdd bhars_mux
 xmux3 vdd vdd sbl sblb col_n3 vdd bhars_mux
 
-* row 15 wire and the read-access gates of the other 15 cells on it
-cwl15 wl15 vss 13f
+* row 15 wire over the other 15 columns and the read-access gates of their cells
+cwl15 wl15 vss 12.2f
 xlwl0 vss wl15 vss vss sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
 xlwl1 vss wl15 vss vss sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
 xlwl2 vss wl15 vss vss sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 ad=1.4848 as=1.4848 pd=10.82 ps=10.82
@@ -82,8 +82,8 @@ xwdd1 vdd vdd wwl1 din din_n vss bhars_write_driver
 xwdd2 vdd vdd wwl2 din din_n vss bhars_write_driver
 xwdd3 vdd vdd wwl3 din din_n vss bhars_write_driver
 
-* precharge line, wire and the other 15 columns
-cpre pre_n vss 13f
+* precharge line over the other 15 columns, and their precharge
+cpre pre_n vss 12.2f
 xpre1 vdd vdd pre_n vdd bhars_precharge
 xpre2 vdd vdd pre_n vdd bhars_precharge
 xpre3 vdd vdd pre_n vdd bhars_precharge

@@ -30,10 +30,6 @@ rcol vss col_n 1k
 xcol wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl15
 + wwl pre_n col_n din din_n sbl sblb bl blb vdd vss bhars_column
 
-* bitline wire
-cbl bl vss 7f
-cblb blb vss 7f
-
 * sense pair load
 csbl sbl vss 6f
 csblb sblb vss 6f

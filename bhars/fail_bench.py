@@ -14,6 +14,7 @@ import numpy
 from bhars import failure
 from bhars import raw
 from bhars.model_bench import SPICEINIT, BenchError, environment
+from bhars.wires import WireError, parameters, wire_loads
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "model" / "fail.sp"
@@ -170,9 +171,9 @@ def group_lines(group, instances, vsup):
         f"rpre_{tag} pre_source_{tag} pre_n_{tag} 500",
         f"xrow_{tag} high high high high wl_en_{tag} {' '.join(wl)} rwl_{tag} vdd 0 bhars_row_decoder",
         f"xdly_{tag} rwl_{tag} high speed sae_{tag} vdd 0 bhars_delay",
-        f"csae_{tag} sae_{tag} 0 12.6f",
+        f"csae_{tag} sae_{tag} 0 {{wire_sae}}",
+        f"cpre_wire_{tag} pre_n_{tag} 0 {{wire_pre_n}}",
         f"cpre_{tag} pre_n_{tag} 0 9.4f",
-        f"cwl_{tag} {wl[ROW]} 0 9.4f",
     ]
     lines += [f"xload_{tag}_{column} vdd vdd {wl[ROW]} 0 vdd 0 bhars_cell" for column in range(12)]
     for index, (data, volts) in enumerate(instances):
@@ -182,8 +183,8 @@ def group_lines(group, instances, vsup):
         lines += [
             f"{core} {' '.join(wl)} 0 pre_n_{tag} 0 0 vdd sbl_{slot} sblb_{slot} sae_{tag} "
             f"dout_{slot} vdd 0 bhars_core_read{data} {shifts}",
-            f"csbl_{slot} sbl_{slot} 0 3.3f",
-            f"csblb_{slot} sblb_{slot} 0 3.3f",
+            f"csbl_{slot} sbl_{slot} 0 {{wire_sbl3}}",
+            f"csblb_{slot} sblb_{slot} 0 {{wire_sblb3}}",
             f"cdout_{slot} dout_{slot} 0 10f",
         ]
         lines += [f"xmux_{slot}_{leg} vdd vdd sbl_{slot} sblb_{slot} vdd vdd bhars_mux" for leg in range(3)]
@@ -244,7 +245,7 @@ class Bench:
         self.last_sae = None
 
     def netlist(self, instances):
-        lines = list(self.common) + [
+        lines = list(self.common) + parameters(wire_loads()) + [
             f".param vsup={self.vsup} spd={self.speed} t_end={self.end:.4e} t_pre=0.1n t_wl_en=0.3n",
             "vhigh high_source 0 {vsup}",
             "rhigh high_source high 500",
@@ -413,7 +414,7 @@ def main(argv=None):
                             ("simulations", bench.runs), ("cores_simulated", bench.cores),
                             ("read_fail_prob", max(tail, sampled.upper))]:
             print(f"{name} = {value:.4g}")
-    except (BenchError, failure.FailureError, raw.RawError, OSError) as error:
+    except (BenchError, WireError, failure.FailureError, raw.RawError, OSError) as error:
         print(f"model_fail: error: {error}", file=sys.stderr)
         return 1
     return 0

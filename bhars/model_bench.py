@@ -10,6 +10,7 @@ from pathlib import Path
 from bhars import model
 from bhars.figures import figures as log_figures
 from bhars.pattern import read_spread
+from bhars.wires import WireError, parameters, wire_loads
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches" / "model"
@@ -237,14 +238,14 @@ def main(argv=None):
         common = [f".include {environment('SIGNOFF_HEADER')}",
                   f".include {environment('SIGNOFF_NETLIST')}",
                   f".include {cell_library(base)}",
-                  f".include {ROOT / 'build' / 'bhars_ctrl.spice'}"]
+                  f".include {ROOT / 'build' / 'bhars_ctrl.spice'}"] + parameters(wire_loads())
         if arguments.split:
             for mode in arguments.modes:
                 split_only(mode, base, common)
         else:
             for mode in arguments.modes:
                 report(*measure_mode(mode, base, common))
-    except (BenchError, model.ModelError, OSError) as error:
+    except (BenchError, WireError, model.ModelError, OSError) as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1
     return 0

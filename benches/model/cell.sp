@@ -46,14 +46,8 @@ cdout_sensed dout_sensed 0 10f
 xc1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd 0 0 sbl sblb bl1 blb1 vdd 0 bhars_column
 xc2 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd 0 0 sbl sblb bl2 blb2 vdd 0 bhars_column
 xc3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd 0 0 sbl sblb bl3 blb3 vdd 0 bhars_column
-cbl1 bl1 0 9.3f
-cblb1 blb1 0 9.3f
-cbl2 bl2 0 9.3f
-cblb2 blb2 0 9.3f
-cbl3 bl3 0 9.3f
-cblb3 blb3 0 9.3f
-csbl sbl 0 3.3f
-csblb sblb 0 3.3f
+csbl sbl 0 {wire_sbl3}
+csblb sblb 0 {wire_sblb3}
 
 * sensed node alone: the same with the drawn column's leg off too, the node
 * that is left once the leg stops following the falling bitline
@@ -71,8 +65,8 @@ cbl2_alone bl2_alone 0 9.3f
 cblb2_alone blb2_alone 0 9.3f
 cbl3_alone bl3_alone 0 9.3f
 cblb3_alone blb3_alone 0 9.3f
-csbl_alone sbl_alone 0 3.3f
-csblb_alone sblb_alone 0 3.3f
+csbl_alone sbl_alone 0 {wire_sbl3}
+csblb_alone sblb_alone 0 {wire_sblb3}
 
 .tran 5p {t_on + window + 1n} 0 5p
 

@@ -91,7 +91,54 @@ xm13 vdd vdd sbl3 sblb3 col_n1 vdd bhars_mux
 xm14 vdd vdd sbl3 sblb3 col_n2 vdd bhars_mux
 xm15 vdd vdd sbl3 sblb3 col_n3 vdd bhars_mux
 
-* wire loads of the macro
+* wires between the leaves, as in the macro
+cwire_col0 col0 0 {wire_col0}
+cwire_col1 col1 0 {wire_col1}
+cwire_col_n0 col_n0 0 {wire_col_n0}
+cwire_col_n1 col_n1 0 {wire_col_n1}
+cwire_col_n2 col_n2 0 {wire_col_n2}
+cwire_col_n3 col_n3 0 {wire_col_n3}
+cwire_din_q0 din_q0 0 {wire_din_q0}
+cwire_din_q1 din_q1 0 {wire_din_q1}
+cwire_din_q2 din_q2 0 {wire_din_q2}
+cwire_din_q3 din_q3 0 {wire_din_q3}
+cwire_din_qn0 din_qn0 0 {wire_din_qn0}
+cwire_din_qn1 din_qn1 0 {wire_din_qn1}
+cwire_din_qn2 din_qn2 0 {wire_din_qn2}
+cwire_din_qn3 din_qn3 0 {wire_din_qn3}
+cwire_dout0 dout0 0 {wire_dout0}
+cwire_dout1 dout1 0 {wire_dout1}
+cwire_dout2 dout2 0 {wire_dout2}
+cwire_dout3 dout3 0 {wire_dout3}
+cwire_pre_n pre_n 0 {wire_pre_n}
+cwire_rd rd 0 {wire_rd}
+cwire_row0 row0 0 {wire_row0}
+cwire_row1 row1 0 {wire_row1}
+cwire_row2 row2 0 {wire_row2}
+cwire_row3 row3 0 {wire_row3}
+cwire_rwl rwl 0 {wire_rwl}
+cwire_rwwl rwwl 0 {wire_rwwl}
+cwire_sae sae 0 {wire_sae}
+cwire_sbl0 sbl0 0 {wire_sbl0}
+cwire_sbl1 sbl1 0 {wire_sbl1}
+cwire_sbl2 sbl2 0 {wire_sbl2}
+cwire_sbl3 sbl3 0 {wire_sbl3}
+cwire_sblb0 sblb0 0 {wire_sblb0}
+cwire_sblb1 sblb1 0 {wire_sblb1}
+cwire_sblb2 sblb2 0 {wire_sblb2}
+cwire_sblb3 sblb3 0 {wire_sblb3}
+cwire_speed_q speed_q 0 {wire_speed_q}
+cwire_wl_en wl_en 0 {wire_wl_en}
+cwire_wwl0 wwl0 0 {wire_wwl0}
+cwire_wwl1 wwl1 0 {wire_wwl1}
+cwire_wwl2 wwl2 0 {wire_wwl2}
+cwire_wwl3 wwl3 0 {wire_wwl3}
+cwire_wwl_en wwl_en 0 {wire_wwl_en}
+
+* the wires that the macro's extracted columns carry and the twelve schematic
+* columns here lack: WL over twelve columns of 5.24 um (63 um at 0.15 fF/um),
+* except on wl15, whose twelve extracted cells carry their own, WWL down four
+* columns of 62 um, and pre_n across the twelve columns
 cwl0 wl0 0 9.4f
 cwl1 wl1 0 9.4f
 cwl2 wl2 0 9.4f
@@ -107,26 +154,10 @@ cwl11 wl11 0 9.4f
 cwl12 wl12 0 9.4f
 cwl13 wl13 0 9.4f
 cwl14 wl14 0 9.4f
-cwl15 wl15 0 9.4f
-cwwl0 wwl0 0 12.6f
-cwwl1 wwl1 0 50f
-cwwl2 wwl2 0 50f
-cwwl3 wwl3 0 50f
+cwwl1 wwl1 0 37.2f
+cwwl2 wwl2 0 37.2f
+cwwl3 wwl3 0 37.2f
 cpre pre_n 0 9.4f
-csae sae 0 12.6f
-ccol_n0 col_n0 0 12.6f
-ccol_n1 col_n1 0 12.6f
-ccol_n2 col_n2 0 12.6f
-ccol_n3 col_n3 0 12.6f
-csbl0 sbl0 0 3.3f
-csblb0 sblb0 0 3.3f
-csbl1 sbl1 0 3.3f
-csblb1 sblb1 0 3.3f
-csbl2 sbl2 0 3.3f
-csblb2 sblb2 0 3.3f
-csbl3 sbl3 0 3.3f
-csblb3 sblb3 0 3.3f
-
 
 .tran 5p {t_end} 0 5p
 

@@ -42,15 +42,15 @@ cdout0 dout0 0 10f
 cdout1 dout1 0 10f
 cdout2 dout2 0 10f
 cdout3 dout3 0 10f
-csae sae 0 12.6f
-csbl0 sbl0 0 3.3f
-csblb0 sblb0 0 3.3f
-csbl1 sbl1 0 3.3f
-csblb1 sblb1 0 3.3f
-csbl2 sbl2 0 3.3f
-csblb2 sblb2 0 3.3f
-csbl3 sbl3 0 3.3f
-csblb3 sblb3 0 3.3f
+csae sae 0 {wire_sae}
+csbl0 sbl0 0 {wire_sbl0}
+csblb0 sblb0 0 {wire_sblb0}
+csbl1 sbl1 0 {wire_sbl1}
+csblb1 sblb1 0 {wire_sblb1}
+csbl2 sbl2 0 {wire_sbl2}
+csblb2 sblb2 0 {wire_sblb2}
+csbl3 sbl3 0 {wire_sbl3}
+csblb3 sblb3 0 {wire_sblb3}
 
 
 .tran 5p {t_rwl + 7n} 0 5p
