@@ -74,6 +74,22 @@ decoders and controller to these pins:
 
 No configuration in `signoff/` checks the array yet.
 
+`spice/bhars_macro.spice` holds only the instances that join the leaves and
+the controller, since it is the netlist that LVS of the whole macro matches.
+The benches simulate `spice/bhars_macro_wired.spice` instead, which `make
+wires` writes from it with one capacitor to vss on each net that runs between
+the leaves (the array's buses, straps and risers, and the straps from the
+decoders, delay chain and controller). Each is the net's drawn length on each
+layer times the capacitance of a minimum-width line of that layer over the
+substrate, from Magic's nominal extraction in the kit's `sky130A.tech`
+(0.085, 0.078, 0.086 and 0.076 fF/um on met1 to met4). The lengths come from
+`build/gds/bhars_macro_wires.json`. Until the macro's own layout writes that
+file, `scripts/macro_wires.py --estimate` writes it from the wires that
+`layout/array.py` records as it draws, and from straps between the pins of an
+assumed floorplan: the column decoder and the delay chain stacked below the
+row decoder, facing the array's pins, with the controller to their left. The
+model's benches take the same loads from the wired netlist.
+
 ![Drawn core: sixteen cells, periphery and sense amplifier](doc/bhars_core.png)
 
 ## Model
