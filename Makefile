@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 export TMPDIR := /tmp
 
-.PHONY: all ctrl dp_half logic gmid stimulus requirements test walk pattern layout picture macro-picture lef crossings spread flow signoff clean
+.PHONY: all ctrl dp_half logic gmid stimulus requirements test walk pattern layout wires picture macro-picture lef crossings spread flow signoff clean
 
 all: ctrl
 
@@ -67,6 +67,10 @@ pattern: ctrl layout
 # Drawn core, GDS under build/gds
 layout: requirements $(wildcard layout/*.py) $(FLOW_RESULTS)/6_final.gds
 	$(PYTHON) scripts/layout.py build/gds
+
+# Macro netlist with its wire loads from the drawn wires between the leaves, committed
+wires: ctrl layout
+	$(PYTHON) scripts/macro_wires.py
 
 # Picture of the drawn core, committed
 picture: layout

@@ -162,7 +162,8 @@ def draw_outputs(cell, risers):
         for net, source in zip(MUX_OUTPUTS, MUX_X):
             level = OUTPUT_LEVELS[net]
             riser = column_x(bit, 0) + risers[net]
-            horizontal(cell, "met1", column_x(bit, 0) + source, column_x(bit, WORDS - 1) + source, level, 0.3, ends=0.15)
+            horizontal(cell, "met1", column_x(bit, 0) + source, column_x(bit, WORDS - 1) + source, level, 0.3, ends=0.15,
+                       net=f"{net}{bit}")
             for word in range(1, WORDS):
                 x = column_x(bit, word) + source
                 if abs(x - riser) < 0.45:
@@ -176,14 +177,14 @@ def draw_bottom(cell, found, bottom):
     for net, (level, width) in STRAPS.items():
         xs = [bit * GROUP + x for bit in range(GROUPS) for x in found[net]]
         for x in xs:
-            vertical(cell, "met1", x, bottom, level, 0.17)
+            vertical(cell, "met1", x, bottom, level, 0.17, net=net)
             via1(cell, x, level)
             via2(cell, x, level)
         horizontal(cell, "met3", BUS_LEFT, max(xs) + 0.2, level, width, net=net)
         port(cell, net, "met3", PIN_X, level)
     for bit in range(GROUPS):
         x = snap(bit * GROUP + found["dout"][0])
-        vertical(cell, "met1", x, bottom, DOUT_Y, 0.17)
+        vertical(cell, "met1", x, bottom, DOUT_Y, 0.17, net=f"dout{bit}")
         via1(cell, x, DOUT_Y)
         port(cell, f"dout{bit}", "met2", x, DOUT_Y)
 
@@ -191,7 +192,7 @@ def draw_bottom(cell, found, bottom):
 def draw_edge(cell):
     """Bring pre_n out to a met2 pin at the left edge and label the WLs where the rails start."""
     level = -4.805
-    horizontal(cell, "met1", BUS_LEFT, 0, level, 0.23)
+    horizontal(cell, "met1", BUS_LEFT, 0, level, 0.23, net="pre_n")
     via1(cell, PIN_X, level, horizontal=True)
     port(cell, "pre_n", "met2", PIN_X, level)
     for row in range(ROWS):

@@ -336,7 +336,7 @@ def draw_macro(lib, array, row_decoder, column_decoder, delay):
     for source in (array_layout.WIRES, wiring.lengths):
         for net, layers in source.items():
             for layer, length in layers.items():
-                if layer in ("met2", "met3", "met4"):
+                if layer in ("met1", "met2", "met3", "met4"):
                     wires[net][layer] = round(wires[net].get(layer, 0.0) + length, 2)
     return cell, {"wires": {net: wires[net] for net in sorted(wires)}}
 
