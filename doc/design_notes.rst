@@ -680,3 +680,91 @@ CI time with the repairs of the fourth review
    while the seven read-failure runs of about 3.7 CPU-minutes each replaced
    six runs of about 5. The fs read-failure run did not simulate in that run,
    so the next will hold about 4 more.
+
+Whole macro drawn
+-----------------
+
+Wells and n implant broken where columns abut
+   The cell's n-well stops 0.3 um and its n implant 0.075 um short of each
+   side, which suits a single column, so the first array broke nwell.2a and
+   nsdm.1 at every column side. The array now bridges both across each side.
+
+Column lines shorted across words and bit groups
+   din, din_n and col_n ran on met1 across the whole column pitch, so
+   abutted columns would have joined every word's select and every bit's data.
+   They now stop 0.07 um short of each side, and the array carries col_n,
+   WWL and the data on met3 and met4 buses with via stacks down to each
+   column. The drawn core changed with them and still passes its checks, with
+   sae coupled to sbl and sblb by 0.3157 and 0.3123 fF as before.
+
+Sense amplifier supplies crossed in the array
+   The array's straps took the right-hand sense trunks as vdd then vss, while
+   the amplifier has them as vss then vdd, and LVS of the array found vdd
+   shorted to vss. The strap positions are now taken from the amplifier's pins,
+   mirrored about the sense pair's axis.
+
+Buses too close for their vias
+   0.4 um via2 pads on 0.3 um met3 buses at 0.6 um broke m3.2, met4 jogs with
+   ends on the centre line broke m4.1, and one via1 pad stood 0.12 um from a
+   supply line. The buses are 0.34 um wide at 0.65 um, the jogs have square
+   ends and the via is turned.
+
+Data pins that no lead could reach
+   Each din line ended in a met3 pad, and the pads of din_q and din_qn
+   alternated 0.62 um apart, closer than a met3 lead and a pad can pass. The
+   lines now end on met4 without a pad, and the macro continues them on met4.
+
+Probes lost in the extracted columns
+   Once the columns were extracted, the generated ``.ic`` and ``.save`` lines
+   named their cells' nodes in the schematic's hierarchy and ngspice found
+   none of them. ``bhars/probes.py`` now writes the flat names of an extracted
+   cell, and the pattern post script reads either spelling, which the walk on
+   the flat macro also needs.
+
+Row decoder rules at the driver contacts
+   Two li1 shapes 0.005 um apart at each row's driver contact broke li.3, thin
+   li1 slivers at the ends of the taps broke li.1, and a via pad of the replica
+   row's vdd stub came 0.11 um from the wl_en line. The li1 joins are taller,
+   the tap ends are covered and the vias stand upright.
+
+Sense enable chain slower once drawn
+   The drawn chain delays SAE from rwl by 0.857 ns at tt and 1.254 ns at ss at
+   full speed, 36 % more than its schematic's 0.629 and 0.914 ns, because its
+   channel wiring puts 3 to 6 fF on each inverter and starved node. A longer
+   chain widens the split at SAE and lengthens the access. Nothing was changed
+   for it: every bench simulates the drawn chain, and the rows take its delay
+   as it is.
+
+Replica WWL lighter than a real WWL
+   The drawn replica WWL carries 18.0 fF of wire, where a real WWL carries
+   about 89 fF (four columns and the met3 bus). It still falls 0.28 ns (tt)
+   and 0.41 ns (ss) after the real WWL's far end, because its enable stage is
+   slow, and the pattern benches' order margins check that at every corner.
+
+Wire loads counted twice
+   The macro netlist kept its estimated wire capacitors when the columns and
+   decoders were drawn, so bitlines, word lines, pre_n and the WWL's column
+   runs carried both an estimate (9.3 fF on each bitline, for example) and the
+   extracted wire (about 13.5 fF). ``spice/bhars_macro.spice``, which LVS
+   matches, now holds instances only, and ``scripts/macro_wires.py`` writes
+   ``spice/bhars_macro_wired.spice`` with one capacitor for each net between
+   the leaves, from the drawn macro's wire lengths and the kit's line
+   capacitance (0.076 to 0.086 fF/um over the substrate). The benches include
+   that netlist. Those figures have no neighbours, so they are low next to the
+   0.28 fF/um that extraction gives a WL inside the array.
+
+Macro straps and stripes
+   The flow draws the controller's met5 stripes as paths, so the macro script
+   found none until it read them from their pin rectangles. A vss via4 pad
+   stood 0.01 um from the vdd strap (m4.2), column straps reached the din met4
+   band, and a strap row's via stack merged with a stripe's. The vss strap was
+   moved, the straps start above the band and rows near a stripe crossing are
+   skipped. The LEF writer at first read the macro's boundary from the
+   flattened hierarchy, which holds every block's own boundary, and now reads
+   the top cell's.
+
+Setup and hold taken up from the wrong netlist
+   A stopped bisection run took up the figures of the committed CSV as
+   already closed, and those came from the yosys netlist at ss and ff. The
+   script now keeps a stopped run's figures in its work folder, stamped with
+   the controller netlist's hash, and takes them up only for that netlist.
