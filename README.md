@@ -11,14 +11,16 @@ columns, so the other words of the selected row are read but never written, and
 the read port discharges the bitline through a stack that the storage nodes do
 not see. Every block is a hand-written SPICE subcircuit on the kit's
 `nfet_01v8` and `pfet_01v8`, with the mux leg on `pfet_01v8_lvt`, and the
-controller is SystemVerilog that yosys maps to `sky130_fd_sc_hd` cells, which the testbenches simulate in transistors.
+controller is SystemVerilog that the kit's stock OpenROAD flow places and
+routes in `sky130_fd_sc_hd` cells; the testbenches simulate its routed netlist
+in the cells' transistors, and the macro places its GDS.
 
 ## Block diagram
 
 ```
  clk rst_n en we speed addr[5:0] din[3:0]
    |
- bhars_ctrl (SystemVerilog -> yosys -> sky130_fd_sc_hd)
+ bhars_ctrl (SystemVerilog -> stock flow -> routed sky130_fd_sc_hd)
    |  row[3:0] col[1:0] wl_en wwl_en pre_n rd speed_q din_q din_qn
    v                                      ^ rwl, rwwl (replica far ends)
  bhars_row_decoder --WL[15:0]--> +------------------------------------+
@@ -167,9 +169,16 @@ resets), with the replica WL and WWL returns delayed by a seeded 0.2 to 4 ns.
 At every event it checks the four orders of the array, the input latches'
 windows and the read flag. `rtl/tb/bhars_ctrl_reset_tb.sv` counts unknown
 outputs after reset from every power-up state of the 13 latch bits.
-`make logic` runs both. `scripts/flow.sh` (`make flow`) takes the controller
-through the kit's stock OpenROAD flow on sky130hd to a routed design, at the
-slow and fast corners with a 5 % derate, and times it with OpenSTA.
+`make logic` runs both, on the RTL and on the netlist that yosys maps.
+`scripts/flow.sh` (`make flow`) takes the controller through the kit's stock
+OpenROAD flow on sky130hd to a routed design, 36 by 100 um with the macro's
+inputs on its left edge and the periphery's nets on its right, at the slow and
+fast corners with a 5 % derate, and times it with OpenSTA at full speed and on
+the 1.28 V library at 40 ns. The flow swaps the port buffers of pre_n and wl_en
+for `buf_8` after placement (`flow/enables.tcl`), so that their edges meet the
+SDC's 1.5 ns in the low-voltage mode too. `make ctrl` runs the flow and writes
+`build/bhars_ctrl.spice` from its routed netlist (`6_final.v`) through the
+kit's cell SPICE; every bench simulates that netlist.
 
 ## Results
 
