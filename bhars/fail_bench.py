@@ -313,7 +313,18 @@ class Bench:
         if self.template is None:
             raise BenchError("the operating point has not been run")
         lines = self.netlist(instances) + nodesets(self.template, instances)
-        folder = self.run(f"run{self.runs:03d}", lines, DECK.read_text())
+        name = f"run{self.runs:03d}"
+        try:
+            folder = self.run(name, lines, DECK.read_text())
+        except BenchError as error:
+            # The unshifted operating point's guesses can lead a batch of mirrored reads to an
+            # operating point from which the transient cannot take its first step; without
+            # them the operating point takes longer but the transient runs.
+            if "too small" not in str(error):
+                raise
+            print(f"model_fail: {name} stopped at its first steps, run again without the operating point's guesses",
+                  flush=True)
+            folder = self.run(f"{name}_unguided", self.netlist(instances), DECK.read_text())
         self.runs += 1
         self.cores += len(instances)
         vectors = raw.read(folder / "fail.raw")

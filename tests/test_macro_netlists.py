@@ -151,11 +151,17 @@ def test_line_capacitance_without_a_layer_fails(tmp_path):
         load_generator().line_capacitance(path)
 
 
-def test_generator_writes_length_times_capacitance(tmp_path, monkeypatch):
+def generator_on_test_kit(tmp_path, monkeypatch):
+    """The generator, reading the small technology file above instead of the kit's."""
     tech = tmp_path / "kit.tech"
     tech.write_text(TECH)
     generator = load_generator()
     monkeypatch.setattr(generator, "tech_file", lambda: tech)
+    return generator
+
+
+def test_generator_writes_length_times_capacitance(tmp_path, monkeypatch):
+    generator = generator_on_test_kit(tmp_path, monkeypatch)
     lengths = tmp_path / "wires.json"
     lengths.write_text(json.dumps({"wires": {"sae": {"met3": 10.0, "met1": 5.0}, "wwl0": {"met4": 100.0}}}))
     out = tmp_path / "wired.spice"
@@ -173,10 +179,7 @@ def test_generator_writes_length_times_capacitance(tmp_path, monkeypatch):
     {"lengths": {}},
 ])
 def test_generator_refuses_a_bad_wire_file(tmp_path, monkeypatch, table):
-    tech = tmp_path / "kit.tech"
-    tech.write_text(TECH)
-    generator = load_generator()
-    monkeypatch.setattr(generator, "tech_file", lambda: tech)
+    generator = generator_on_test_kit(tmp_path, monkeypatch)
     lengths = tmp_path / "wires.json"
     lengths.write_text(json.dumps(table))
     with pytest.raises(SystemExit):
@@ -184,10 +187,7 @@ def test_generator_refuses_a_bad_wire_file(tmp_path, monkeypatch, table):
 
 
 def test_generator_gives_the_supplies_no_capacitor(tmp_path, monkeypatch):
-    tech = tmp_path / "kit.tech"
-    tech.write_text(TECH)
-    generator = load_generator()
-    monkeypatch.setattr(generator, "tech_file", lambda: tech)
+    generator = generator_on_test_kit(tmp_path, monkeypatch)
     lengths = tmp_path / "wires.json"
     lengths.write_text(json.dumps({"wires": {"vdd": {"met4": 50.0}, "vss": {"met4": 50.0},
                                              "sae": {"met3": 10.0}}}))
