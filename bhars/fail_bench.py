@@ -176,6 +176,10 @@ def group_lines(group, instances, vsup):
         f"cpre_{tag} pre_n_{tag} 0 9.4f",
     ]
     lines += [f"xload_{tag}_{column} vdd vdd {wl[ROW]} 0 vdd 0 bhars_cell" for column in range(12)]
+
+    # Hold each load cell at a 0. Left free, they took whatever state the guesses gave them, and
+    # from some of those the transient could not take its first step.
+    lines += [f".ic v(xload_{tag}_{column}.q)=0 v(xload_{tag}_{column}.qb)={vsup}" for column in range(12)]
     for index, (data, volts) in enumerate(instances):
         slot = f"s{group}_{index}"
         core = f"xcore_{slot}"
@@ -313,18 +317,7 @@ class Bench:
         if self.template is None:
             raise BenchError("the operating point has not been run")
         lines = self.netlist(instances) + nodesets(self.template, instances)
-        name = f"run{self.runs:03d}"
-        try:
-            folder = self.run(name, lines, DECK.read_text())
-        except BenchError as error:
-            # The unshifted operating point's guesses can lead a batch of mirrored reads to an
-            # operating point from which the transient cannot take its first step; without
-            # them the operating point takes longer but the transient runs.
-            if "too small" not in str(error):
-                raise
-            print(f"model_fail: {name} stopped at its first steps, run again without the operating point's guesses",
-                  flush=True)
-            folder = self.run(f"{name}_unguided", self.netlist(instances), DECK.read_text())
+        folder = self.run(f"run{self.runs:03d}", lines, DECK.read_text())
         self.runs += 1
         self.cores += len(instances)
         vectors = raw.read(folder / "fail.raw")

@@ -101,12 +101,20 @@ def scan(evaluate, direction, radii):
 
 
 def on_boundary(evaluate, direction, centre, search):
-    """The crossing along a direction near a radius, the bracket widened once if it misses."""
+    """The crossing along a direction near a radius, the bracket widened once if it misses, and then
+    the ray scanned on out to the search's reach, since a margin that stays flat far out puts the
+    linearised point well inside the boundary."""
     for spread in (search.bracket, 3 * search.bracket):
         found = scan(evaluate, direction, numpy.linspace(centre * (1 - spread), centre * (1 + spread), search.batch))
         if found is not None:
             return found
-    raise FailureError(f"no crossing within {3 * search.bracket:.0%} of {centre:.3g} sigma along the direction")
+    outer = centre * (1 + 3 * search.bracket)
+    if outer < search.reach:
+        found = scan(evaluate, direction, numpy.linspace(outer, search.reach, search.batch))
+        if found is not None:
+            return found
+    raise FailureError(f"no crossing from {1 - 3 * search.bracket:.0%} of {centre:.3g} sigma out to "
+                       f"{search.reach:g} sigma along the direction")
 
 
 def _unit(vector, what):

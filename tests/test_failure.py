@@ -53,6 +53,14 @@ def test_point_near_an_earlier_one():
     assert beta == pytest.approx(6.0, abs=0.05)
 
 
+def test_boundary_far_outside_the_bracket_is_found_further_out():
+    axis = numpy.array([1.0, 0.0])
+    state = LimitState(12.0, axis)
+    radius, inside = failure.on_boundary(state, axis, 5.0, failure.Search())
+    assert radius == pytest.approx(12.0, abs=0.05)
+    assert inside < radius
+
+
 def test_read_that_never_fails_fails_the_search():
     def never(points):
         return [failure.Outcome(False, 1.0) for _ in points]
