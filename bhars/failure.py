@@ -100,6 +100,16 @@ def scan(evaluate, direction, radii):
     return crossing(radii, _check(evaluate([radius * direction for radius in radii]), len(radii)))
 
 
+def scan_out(evaluate, direction, radii):
+    """The crossing along a ray scanned at the given radii, scanned again about the crossing at the
+    same number of points, or None."""
+    found = scan(evaluate, direction, radii)
+    if found is None:
+        return None
+    width = radii[1] - radii[0]
+    return scan(evaluate, direction, numpy.linspace(found[0] - width, found[0] + width, len(radii))) or found
+
+
 def on_boundary(evaluate, direction, centre, search):
     """The crossing along a direction near a radius, the bracket widened once if it misses, and then
     the ray scanned on out to the search's reach, since a margin that stays flat far out puts the
@@ -110,7 +120,7 @@ def on_boundary(evaluate, direction, centre, search):
             return found
     outer = centre * (1 + 3 * search.bracket)
     if outer < search.reach:
-        found = scan(evaluate, direction, numpy.linspace(outer, search.reach, search.batch))
+        found = scan_out(evaluate, direction, numpy.linspace(outer, search.reach, search.batch))
         if found is not None:
             return found
     raise FailureError(f"no crossing from {1 - 3 * search.bracket:.0%} of {centre:.3g} sigma out to "
@@ -139,12 +149,9 @@ def most_probable_point(evaluate, start, search=Search(), near=None):
     Returns the point, beta and the (beta, direction) of each step."""
     direction = _unit(start if near is None else near, "the start")
     if near is None:
-        radii = numpy.linspace(search.reach / search.batch, search.reach, search.batch)
-        found = scan(evaluate, direction, radii)
+        found = scan_out(evaluate, direction, numpy.linspace(search.reach / search.batch, search.reach, search.batch))
         if found is None:
             raise FailureError(f"no shift up to {search.reach:g} sigma along the start makes the read fail")
-        width = radii[1] - radii[0]
-        found = scan(evaluate, direction, numpy.linspace(found[0] - width, found[0] + width, search.batch)) or found
     else:
         found = on_boundary(evaluate, direction, float(numpy.linalg.norm(near)), search)
     radius, inside = found
