@@ -317,7 +317,17 @@ class Bench:
         if self.template is None:
             raise BenchError("the operating point has not been run")
         lines = self.netlist(instances) + nodesets(self.template, instances)
-        folder = self.run(f"run{self.runs:03d}", lines, DECK.read_text())
+        name = f"run{self.runs:03d}"
+        try:
+            folder = self.run(name, lines, DECK.read_text())
+        except BenchError as error:
+            # From the operating point that the guesses lead to, the transient of a batch now and
+            # then cannot take its first step; without them the operating point takes longer, and
+            # the same batch has run each time this was tried.
+            if "Timestep too small" not in str(error):
+                raise
+            print(f"model_fail: {name} stopped at its first step, run again without the guesses", flush=True)
+            folder = self.run(f"{name}_unguided", self.netlist(instances), DECK.read_text())
         self.runs += 1
         self.cores += len(instances)
         vectors = raw.read(folder / "fail.raw")
