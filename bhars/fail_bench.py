@@ -322,8 +322,8 @@ class Bench:
             folder = self.run(name, lines, DECK.read_text())
         except BenchError as error:
             # From the operating point that the guesses lead to, the transient of a batch now and
-            # then cannot take its first step; without them the operating point takes longer, and
-            # the same batch has run each time this was tried.
+            # then cannot take its first step. Without them the operating point takes longer, and
+            # a batch that had stopped so ran through.
             if "Timestep too small" not in str(error):
                 raise
             print(f"model_fail: {name} stopped at its first step, run again without the guesses", flush=True)
