@@ -196,12 +196,14 @@ Input capacitance
 ~~~~~~~~~~~~~~~~~
 
 Each input was stepped through 500 ohm at tt, 1.8 V, 27 C, with the macro idle
-(clk low, en low, latches open), and its charge divided by the swing
-(``benches/pin_cap.sp``, ``doc/pin_capacitance.csv``, ``make setup-hold`` on
-revision 09bdd24). Rising and falling edges agree within 0.05 fF, except at
-clk (6.31 fF rising, 6.43 fF falling); the table gives the larger. A 10 fF
-capacitor on the same bench read 10.00 fF. The inputs reach only the
-controller.
+(clk low, en low, latches open), and its charge divided by the swing, on the
+routed controller (``benches/pin_cap.sp``, ``doc/pin_capacitance.csv``,
+``python3 scripts/setup_hold.py --only capacitance`` on revision 8c31eab,
+whose controller netlist is the one of every later revision). Every input but
+clk meets the ``buf_2`` port buffer that the flow puts at the pin, so the
+figures hold the buffer's input but not the short routed wire to it, which the
+benches do not carry. Rising and falling edges agree within 0.1 fF; the table
+gives the larger. A 10 fF capacitor on the same bench read 10.00 fF.
 
 .. list-table:: Input capacitance at tt, fF
    :header-rows: 1
@@ -210,13 +212,11 @@ controller.
    * - Pin
      - Capacitance
    * - clk
-     - 6.43
-   * - rst_n
-     - 1.80
-   * - en, we, speed
-     - 1.33 to 1.34
+     - 4.22
+   * - rst_n, en, we, speed
+     - 1.09
    * - addr[5:0], din[3:0]
-     - 1.33 to 1.34
+     - 1.09
 
 Clock to data out
 ~~~~~~~~~~~~~~~~~
