@@ -128,15 +128,21 @@ Setup and hold
 ~~~~~~~~~~~~~~
 
 Setup and hold are measured at the pins, from the 50 % point of clk rising to
-the 50 % point of the input, on the controller in transistors with the
-decoders and the array's estimated loads (``benches/setup_hold.sp``). An access
-passes when the intended value is taken: the right WL and WWL reach 90 % of the
-supply at the far end, no other line passes 10 %, write data holds while WWL is
-high, and the read flag is right. Each figure was bisected to 10 ps by
-``make setup-hold`` on revision 09bdd24 (``doc/setup_hold.csv``, every one of
-the 80 bisections closed, 31 minutes), at ss, 0 C and ff, 85 C, in each mode
-at the corner's supply. The table gives the larger of the rising and falling input's figure. A negative
-figure means that the input may move on the other side of the edge.
+the 50 % point of the input, on the routed controller (its port buffers, hold
+buffers and clock tree) in transistors with the decoders and the array's
+estimated loads (``benches/setup_hold.sp``). An access passes when the
+intended value is taken: the right WL and WWL reach 90 % of the supply at the
+far end, no other line passes 10 %, write data holds while WWL is high, and the
+read flag is right. Each figure is bisected to 10 ps by ``make setup-hold``,
+which covers every corner at 0 and 85 C in both modes at the corner's supply
+(400 figures). The run on revision 8c31eab (``doc/setup_hold.csv``) was
+stopped after 102 minutes of wall time with 147 figures closed: ss and ff at
+0 and 85 C at full speed and in the low-voltage mode, except 13 of the 20
+figures of ff, 85 C, 1.5 V, which the table leaves out. The bisections in
+progress when it stopped were dropped. fs, sf and tt were not bisected, so the
+figures below are not shown to hold there. The table gives the larger of the rising
+and falling input's figure. A negative figure means that the input may move on
+the other side of the edge.
 
 .. list-table:: Setup and hold to clk rising, ns
    :header-rows: 1
@@ -150,47 +156,68 @@ figure means that the input may move on the other side of the edge.
      - hold, addr, din, we
      - en hold
    * - ss, 0 C, 1.62 V, full speed
-     - 0.116
-     - 0.116
-     - 0.116
-     - 0.184
-     - 0.071
-     - 0.081
+     - 0.945
+     - 0.545
+     - 0.545
+     - 0.662
+     - -0.513
+     - -0.523
+   * - ss, 85 C, 1.62 V, full speed
+     - 0.999
+     - 0.599
+     - 0.596
+     - 0.690
+     - -0.577
+     - -0.580
    * - ss, 0 C, 1.3 V, low-voltage
-     - 0.414
-     - 0.405
-     - 0.375
-     - 0.570
-     - 0.117
-     - 0.117
+     - 1.790
+     - 1.077
+     - 1.038
+     - 1.292
+     - -0.986
+     - -1.044
+   * - ss, 85 C, 1.3 V, low-voltage
+     - 1.646
+     - 1.027
+     - 1.004
+     - 1.171
+     - -0.965
+     - -0.997
+   * - ff, 0 C, 1.98 V, full speed
+     - 0.672
+     - 0.477
+     - 0.467
+     - 0.496
+     - -0.426
+     - -0.426
    * - ff, 85 C, 1.98 V, full speed
-     - 0.019
-     - 0.019
-     - 0.019
-     - 0.018
-     - 0.061
-     - 0.051
-   * - ff, 85 C, 1.5 V, low-voltage
-     - 0.054
-     - 0.054
-     - 0.054
-     - 0.063
-     - 0.077
-     - 0.077
+     - 0.707
+     - 0.491
+     - 0.495
+     - 0.518
+     - -0.444
+     - -0.451
+   * - ff, 0 C, 1.5 V, low-voltage
+     - 1.293
+     - 1.000
+     - 1.000
+     - 1.009
+     - -0.898
+     - -0.898
 
-Allow at least 0.6 ns of setup and 0.12 ns of hold at every corner and in
-both modes. Only addr0, addr2, din0, we and en were bisected. Every address
-and data bit goes through the same latch cell with no wiring in the netlist,
-and each row bit and each column bit drives the same kind of decoder input, so
-the others match addr2, addr0 and din0. One point was checked on the whole
-macro (din0 rising at ss, 0 C, full speed, by
-``python3 scripts/setup_hold.py --only macro`` on revision 09bdd24, 5 minutes):
-written 20 ps inside the bisected setup, the cell took the new 1, and 20 ps
-outside, it kept the old 0. rst_n is an asynchronous clear and speed changes only while the macro is
-idle, so neither has a setup or hold figure, and reset recovery was not
-characterised. In the low-voltage mode at ss, a rising addr or din input has a
-band of about 40 ps between its setup and hold figures in which neither value
-is taken cleanly.
+The worst figure of each input over these conditions, plus the 10 ps
+bisection step and a guard band of 100 ps, gives the figures to design with:
+1.90 ns of setup for addr, 1.19 ns for din, 1.15 ns for we and 1.41 ns for en,
+all at ss, 0 C, 1.3 V, and a hold of -0.32 ns for every input (the worst,
+-0.426 ns, at ff, 0 C, 1.98 V), so an input may change from 0.32 ns before the
+rising edge. The flow's hold buffers delay every input on its way to the
+latches, which is why the setup is long and the hold negative. Only addr0,
+addr2, din0, we and en were bisected. In the routed netlist each input has its
+own port buffer, hold buffers and wire, so the other address and data bits
+were not shown to match them. rst_n is an asynchronous clear and speed changes
+only while the macro is idle, so neither has a setup or hold figure, and reset
+recovery was not characterised. The whole macro was not used to confirm a
+bisected point with this controller.
 
 Input capacitance
 ~~~~~~~~~~~~~~~~~

@@ -265,6 +265,23 @@ def earlier(cases):
     return found
 
 
+def write_stopped():
+    """Write the timing CSV from a stopped run's figures, saying how many of all were closed."""
+    limits = tomllib.loads(LIMITS.read_text())
+    corners = {corner["name"]: corner for corner in limits["corner"]}
+    cases = [((corner, temp, mode, pin, rising, figure), bracket)
+             for corner, temp, mode, bracket in RUNS for pin, _ in PINS
+             for rising in (True, False) for figure in ("setup", "hold")]
+    closed = earlier(cases)
+    if not closed:
+        say("setup and hold: no figure of a stopped run on this controller netlist")
+        return 1
+    rows = table(corners, [(case, closed[case]) for case, _ in cases if case in closed])
+    write_csv(TIMING_CSV, rows, header=f"{HEADER}\n# A stopped run on the controller netlist {netlist_stamp()} "
+                                       f"closed {len(rows)} of its {len(cases)} figures.")
+    return 0
+
+
 def table(corners, results):
     rows = []
     for (corner, temp, mode, pin, rising, figure), result in results:
@@ -381,9 +398,13 @@ def main():
                         help="one part; the macro check runs only when asked for")
     parser.add_argument("-j", "--jobs", type=int, default=4)
     parser.add_argument("--match", help="bisect only the figures whose name matches, no CSV")
+    parser.add_argument("--stopped", action="store_true",
+                        help="write the CSV from the figures that a stopped run closed, and bisect nothing")
     args = parser.parse_args()
 
     start = time.monotonic()
+    if args.stopped:
+        return write_stopped()
     config = write_config()
     limits = tomllib.loads(LIMITS.read_text())
     failed = False
