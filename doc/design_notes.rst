@@ -768,3 +768,28 @@ Setup and hold taken up from the wrong netlist
    already closed, and those came from the yosys netlist at ss and ff. The
    script now keeps a stopped run's figures in its work folder, stamped with
    the controller netlist's hash, and takes them up only for that netlist.
+
+Read-failure runs stopped at their first step
+   With the drawn leaves, every read-failure run stopped with "Timestep too
+   small" at the first step of a batch's transient. The twelve load cells on
+   the selected word line of each group had no held state, and took whatever
+   the operating point's guesses gave them. They are now held at a 0, which
+   let the searches at ss and fs, 0 C run through (``signoff sim`` of
+   model_fail with these changes, outside CI: 5.3e-21 and 1.1e-17). A
+   batch still stopped now and then from the guided operating point, so such
+   a batch is run again without the guesses. At fs a search step put its
+   target well inside the boundary, where the margin stays flat, and the
+   bracket missed the crossing, so a missed bracket now scans on out to the
+   search's reach. In the CI run of revision 0ef0990 every sample at ss, 85 C
+   stopped at its first step with and without the guesses, so read_fail was
+   not measured there; it stands in ``signoff/pending``.
+
+CI time with the whole macro drawn
+   The whole ``.ci/run`` on a clean clone of revision 0ef0990 stopped after 114
+   minutes (the specification's configuration alone 6,779 s and 598
+   CPU-minutes, its largest process 3.85 GB), against the 85 minutes set for it, with 6 jobs (23.4 GB available). With
+   every leaf extracted a pattern run holds 3.7 GB, not 3.1, and takes 33 to
+   44 minutes, 377 CPU-minutes for the ten, and the read-failure runs take
+   longer where a batch runs again without the guesses. The specification's configuration ended SIGNOFF FAIL, because the model bench found no wl_en edge in its front end at sf, 0 C, 1.3 V, and the whole macro's configuration did not run. Jobs are
+   now sized by 3.75 GB a whole-macro run, which gives the same 6 jobs on this
+   machine.

@@ -183,52 +183,53 @@ kit's cell SPICE; every bench simulates that netlist.
 ## Results
 
 Every figure below comes from one run: `signoff run signoff/bhars.toml` in a
-whole `.ci/run` on a clean clone of revision c694c21 (2026-12-25), except the
-read_fail_fs row. That run gave the read-failure bench no seed at fs, where the
-row takes no samples, and the bench stopped, so the row was left unmeasured as a
-stretch row; its figure comes from `signoff sim signoff/bhars.toml model_fail
---corner fs --at temp=0` on revision 227ea75, which gives the bench the first
-sample's seed there. "Extracted" means that the run simulated the drawn core
-extracted by Magic (capacitance only) in each bit group and the extracted cell
-in every other column, with the decoders, delay chain and controller as
-schematics; "extracted cell" means a bench of one cell or column with the
-drawn cell extracted. The worst value over the run's corners, temperatures and
-samples is given. Every row passed, and the run gave SIGNOFF OPEN, because the
-planted fault that draws the sense enable chain's loads at minimum length no
-longer fails split_fs_hot once the model's split follows the macro's; that
-fault stands in `signoff/pending` as a listed miss. The list also holds items of
-the project's own: the budget of CI's CPU-minutes, which that run missed (401
-against 240), two controller outputs whose slews exceed the SDC's limit in the
-flow's low-voltage timing, and the routed controller's netlist and setup and
-hold, which go with the whole macro's layout.
+whole `.ci/run` on a clean clone of revision 0ef0990 (2026-12-26), in which
+every leaf is drawn and simulated extracted by Magic (capacitance only): the
+cell, the core and the three columns of each bit group, the row decoder, the
+column decoder and the delay chain, joined by the wired macro netlist and
+driven by the routed controller. "Extracted cell" means a bench of one cell or
+column with the drawn cell extracted. The worst value over the run's corners,
+temperatures and samples is given. Before the periphery was drawn (CI run of
+revision c694c21) the access was 3.19 ns and 7.21 ns at ss; the drawn delay
+chain is about a third slower than its schematic, which lengthens the access
+and widens the split. The read-failure rows at ss, 85 C were not measured in
+this run: every one of their three samples stopped on a transient that could
+not take its first step, with and without the operating point's guesses, and
+as stretch rows they did not fail the run; they stand in `signoff/pending`.
+That run ended SIGNOFF FAIL: the model bench could not measure its front end
+at sf, 0 C in the low-voltage mode (wl_en never crossed half the supply in
+`benches/model/front.sp` with the routed controller), so the six model rows
+had no value at that one condition; their figures below are the worst over
+the other nine.
 
 | Row | Limit | Result | Netlist | Bench and corners |
 |---|---|---|---|---|
 | function_tt: pattern errors, full speed | 0 | 0 | extracted | pattern, tt |
 | function: pattern errors, full speed | 0 | 0 at tt, ss, ff, sf, fs | extracted | pattern, each corner |
 | half_select_flips, half_select_rise | 0, 25 % | 0, 0.51 % (ff) | extracted | pattern, each corner |
-| weakest-cell split at SAE (own check) | 200 mV | 347.5 mV (ss) | extracted | pattern, each corner |
+| weakest-cell split at SAE (own check) | 200 mV | 386.5 mV (ss) | extracted | pattern, each corner |
 | function_low: pattern errors, low-voltage mode | 0 | 0 at tt, ss, ff, sf, fs | extracted | pattern_low, each corner |
-| half_select_flips_low, half_select_rise_low | 0, 25 % | 0, 0.42 % (ff) | extracted | pattern_low, each corner |
-| weakest-cell split at SAE, low-voltage mode (own check) | 200 mV | 289.3 mV (ss) | extracted | pattern_low, each corner |
-| access_1v62, ss, 0 and 85 C | 5 ns | 3.19 ns (85 C) | extracted | access, ss |
-| access_1v3, ss, 1.3 V, 0 and 85 C | 15 ns (stretch 10) | 7.21 ns (0 C) | extracted | access_low, ss |
-| rsnm, 1.3 V, mean - 3 sigma of 30 | 120 mV | 293.8 mV (sf, 0 C) | extracted cell | rsnm, every corner, 0 and 85 C |
-| write_margin, ss, 1.3 V, 0 C, mean - 3 sigma of 30 | 150 mV | 307.2 mV | extracted cell | wm, ss |
+| half_select_flips_low, half_select_rise_low | 0, 25 % | 0, 0.41 % (ff) | extracted | pattern_low, each corner |
+| weakest-cell split at SAE, low-voltage mode (own check) | 200 mV | 307.7 mV (ss) | extracted | pattern_low, each corner |
+| access_1v62, ss, 0 and 85 C | 5 ns | 3.68 ns (85 C) | extracted | access, ss |
+| access_1v3, ss, 1.3 V, 0 and 85 C | 15 ns (stretch 10) | 8.47 ns (0 C) | extracted | access_low, ss |
 | standby_leakage, ff, 85 C, 1.98 V | 2 uA | 0.019 uA | extracted cell | leakage, ff |
-| power, tt, 50 MHz | 500 uW | 250 uW | extracted | power, tt |
+| power, tt, 50 MHz | 500 uW | 319 uW | extracted | power, tt |
+| model_agreement: model against the macro's access, full speed | 15 % | 5.4 % (ff, 0 C) | extracted | model, every corner, 0 and 85 C |
+| model_agreement_low: the same, low-voltage mode | 15 % | 10.3 % (sf, 85 C) | extracted | model, every corner, 0 and 85 C |
+| model_split, model_split_low: model's weakest-cell split at SAE (own rows) | 200 mV | 397.4 mV (sf, 0 C), 350.4 mV (ss, 0 C) | extracted | model, every corner, 0 and 85 C |
+| model_split_agreement, model_split_agreement_low: model's split against the macro's at SAE (own rows) | 15 % | 11.0 %, 13.4 % (ss, 0 C) | extracted | model, every corner, 0 and 85 C |
+| split_fs_hot: the same alone, full speed (own row) | 200 mV | 514.8 mV | extracted | split, fs, 85 C |
+| read_fail (stretch): read-failure probability per bit per read, 1.3 V | 1e-9 | 5.3e-21 (0 C); not measured at 85 C | extracted | model_fail, ss, 0 and 85 C, 3 samples |
+| rsnm, 1.3 V, mean - 3 sigma of 30 | 120 mV | 293.8 mV (sf, 0 C) | extracted cell | rsnm, every corner, 0 and 85 C |
+| write_margin, ss, 1.3 V, 0 C, mean - 3 sigma of 30 | 150 mV | 299.7 mV | extracted cell | wm, ss |
 | cell_area (reported) | none | 23.37 um2 (bounding box) | drawn cell | LVS of bhars_cell |
 | walk_tt: seven-address walk errors | 0 | 0 | extracted | walk, tt |
-| model_agreement: model against the macro's access, full speed | 15 % | 3.2 % (ff, 0 C) | extracted | model, every corner, 0 and 85 C |
-| model_agreement_low: the same, low-voltage mode | 15 % | 2.7 % (fs, 0 C) | extracted | model, every corner, 0 and 85 C |
-| model_split, model_split_low: model's weakest-cell split at SAE (own rows) | 200 mV | 348.4 mV, 282.0 mV (sf, 0 C) | extracted | model, every corner, 0 and 85 C |
-| model_split_agreement, model_split_agreement_low: model's split against the macro's at SAE (own rows) | 15 % | 4.7 % (fs, 0 C), 8.0 % (fs, 85 C) | extracted | model, every corner, 0 and 85 C |
-| split_fs_hot: the same alone, full speed (own row) | 200 mV | 443.2 mV | extracted | split, fs, 85 C |
-| read_fail (stretch): read-failure probability per bit per read, 1.3 V | 1e-9 | 2.9e-19 (0 C, beta 8.90) | extracted | model_fail, ss, 0 and 85 C, 3 samples |
-| read_fail_fs (stretch, own row): the same at fs | 1e-9 | 1.2e-16 (beta 8.20) | extracted | model_fail, fs, 0 C, `signoff sim` on revision 227ea75 |
-| rsnm_openram_dp (reported): kit's OpenRAM dual-port cell, same bench | none | 80.4 mV (sf, 85 C) | schematic | rsnm_dp, every corner, 0 and 85 C |
+| read_fail_fs (stretch, own row): the same at fs | 1e-9 | 1.1e-17 | extracted | model_fail, fs, 0 C |
+| rsnm_openram_dp (reported): kit's OpenRAM dual-port cell, same bench | none | 80.4 mV (lowest of 20 conditions) | schematic | rsnm_dp, every corner, 0 and 85 C |
 | logic_bench, logic_reset: failures, unknown outputs | 0, 0 | 0, 0 | RTL and gate netlist | logic, Icarus |
-| flow_route, flow_setup, flow_hold, flow_derate | 0, 0 ns, 0 ns, 5 % | 0, 1.396 ns, 0.253 ns, 5 % | routed controller | flow, slow and fast |
+| flow_route, flow_setup, flow_hold, flow_derate | 0, 0 ns, 0 ns, 5 % | 0, 1.596 ns, 0.197 ns, 5 % | routed controller | flow, slow and fast |
+| flow_low_slew: transitions over the SDC's limit at 1.28 V (own row) | 0 | 0 (0.44 ns of slack) | routed controller | flow, ss, 1.28 V, 40 ns |
 
 The weakest split at ss and 1.3 V was 190.8 mV on the extracted core with a
 standard PMOS mux leg, which stops passing the falling bitline near 0.8 V
