@@ -4,7 +4,9 @@
 * Parameters: vsup (supply), spd (speed pin, 0 or 1), period.
 .include model.inc
 
-.param t_clk=4n t_end={t_clk + 0.3 * period + 2n}
+.param t_clk=8n t_end={t_clk + 0.3 * period + 2n}
+* clk rises 5.85 ns after reset is released. With 1.85 ns the routed
+* controller gave no wl_en edge at sf, 0 C, 1.3 V.
 
 * supply
 vsupply vdd 0 {vsup}
