@@ -5,6 +5,8 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CORNER ?= tt
 export TMPDIR := /tmp
+# Huge pages for the simulators' heaps, as in CI
+export GLIBC_TUNABLES ?= glibc.malloc.hugetlb=1
 
 .PHONY: all ctrl dp_half logic gmid stimulus requirements test walk pattern layout wires picture macro-picture lef crossings spread flow signoff clean
 

@@ -143,6 +143,9 @@ Planted chain fault no longer caught
    cell (``signoff sim`` of the split and model benches on a copy with the
    fault, outside CI). The fault shortens the window but does not break the
    row, so it stays planted and stands in ``signoff/pending`` as a miss.
+   Drawn, the chain fires later than its schematic, and in the CI run of
+   revision 0ef0990 the faulted chain left a weakest split of 443.4 mV at
+   fs, 85 C, against 514.8 mV without the fault.
 
 Read failure taken from a Gaussian read current
    The first read-failure figure was Q of the mean split over the root sum of
@@ -782,7 +785,13 @@ Read-failure runs stopped at their first step
    bracket missed the crossing, so a missed bracket now scans on out to the
    search's reach. In the CI run of revision 0ef0990 every sample at ss, 85 C
    stopped at its first step with and without the guesses, so read_fail was
-   not measured there; it stands in ``signoff/pending``.
+   not measured there. Those batches had a converged operating point and
+   failed within their first 0.5 ps, from the 12.5 fs first step that a
+   10 ps print step gives. With a 1 ps print step ngspice starts at 10 fs,
+   and all 25 batches that had stopped, in that run and in one after it,
+   went through, while a batch that had run before moved by under 1 uV.
+   ``signoff sim`` of model_fail at ss, 85 C with three samples then
+   stopped no batch and gave 1.283e-24 (outside CI).
 
 CI time with the whole macro drawn
    The whole ``.ci/run`` on a clean clone of revision 0ef0990 stopped after 114
@@ -793,3 +802,27 @@ CI time with the whole macro drawn
    longer where a batch runs again without the guesses. The specification's configuration ended SIGNOFF FAIL, because the model bench found no wl_en edge in its front end at sf, 0 C, 1.3 V, and the whole macro's configuration did not run. Jobs are
    now sized by 3.75 GB a whole-macro run, which gives the same 6 jobs on this
    machine.
+
+Model front end clocked before reset reached the latches
+   In the routed controller rst_n passes two hold buffers on its way to the
+   en latch's reset. In the CI run of revision 0ef0990 the model's front-end
+   deck raised clk 1.85 ns after rst_n, and at sf, 0 C, 1.3 V it gave no
+   wl_en edge, so the six model rows had no value there and the run failed.
+   clk now rises 5.85 ns after rst_n. ``signoff sim`` of the model bench at
+   sf, 0 C then measured 1.352 ns from clk to wl_en at 1.3 V and met all six
+   rows (access agreement 3.0 and 2.1 %, split agreement 8.1 and 7.5 %,
+   weakest split 397.4 and 302.8 mV), outside CI.
+
+Whole-macro runs bound by memory
+   A whole-macro ngspice run holds 3.6 GB, most of it the kit's model cards
+   copied for each of its 4,692 transistors, and at each step it walks the
+   device data of all of them. A 400 ns slice of the tt pattern deck of the
+   CI run of revision 0ef0990, run by hand in ngspice, took 99 s
+   of transient analysis alone and 150 s beside four others, so six runs
+   side by side lose a third of their speed to the memory. With the heap on
+   transparent huge pages (``GLIBC_TUNABLES=glibc.malloc.hugetlb=1``, which
+   ``.ci/run`` and the Makefile export) the same slice took 126 s in place of
+   150 s beside three others (3:01 in place of 3:50 and 4:24 of wall time),
+   and its waveforms came out the same to the bit. Without its extracted
+   capacitors the slice took a fifth less time. Grounding the coupling
+   capacitors under 0.1 fF saved 12 % of the transient and was not taken up.

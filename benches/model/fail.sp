@@ -11,7 +11,9 @@
 * supply
 vsupply vdd 0 {vsup}
 
-.tran 10p {t_end} 0 40p
+* start from a 10 fs step, since the 12.5 fs that a 10 ps print step gives
+* left some batches at ss, 85 C without convergence in their first 0.5 ps
+.tran 1p {t_end} 0 40p
 
 .control
 run
