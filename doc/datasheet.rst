@@ -251,9 +251,10 @@ Clock to data out
 Clock to dout is measured from clk rising at the pin to dout crossing half the
 supply into 10 fF, for word 0 of the top row at bit 3, the bit farthest from
 the word line drivers, in a read that moves dout up and one that moves it down,
-and the slower is given. Every figure below is the whole macro in transistors
-with the drawn core extracted, as the model bench simulates it beside its
-estimate, in the ``signoff run`` of CI on revision c694c21. Full speed runs at
+and the slower is given. Every figure below is the whole macro in transistors,
+as the model bench simulates it beside its
+estimate, in the ``signoff run`` of CI on revision 9009981, with every leaf
+extracted and the routed controller. Full speed runs at
 the corner's supply, and the low-voltage mode at the corner's low supply.
 
 .. list-table:: Clock to dout, ns
@@ -268,50 +269,52 @@ the corner's supply, and the low-voltage mode at the corner's low supply.
      - Low-voltage, 0 C / 85 C
    * - tt
      - 1.8 V
-     - 2.04
-     - 2.17
+     - 2.37
+     - 2.49
      - 1.4 V
-     - 4.22 / 4.08
+     - 4.91 / 4.71
    * - ss
      - 1.62 V
-     - 3.11
-     - 3.19
+     - 3.60
+     - 3.68
      - 1.3 V
-     - 7.21 / 6.51
+     - 8.47 / 7.57
    * - ff
      - 1.98 V
-     - 1.50
-     - 1.63
+     - 1.74
+     - 1.86
      - 1.5 V
-     - 2.79 / 2.85
+     - 3.28 / 3.29
    * - sf
      - 1.62 V
-     - 2.55
-     - 2.54
+     - 2.95
+     - 2.93
      - 1.3 V
-     - 5.40 / 4.69
+     - 6.34 / 5.44
    * - fs
      - 1.62 V
-     - 2.59
-     - 2.74
+     - 2.98
+     - 3.12
      - 1.3 V
-     - 5.83 / 5.52
+     - 6.78 / 6.37
 
 The specification holds access to 5 ns at 1.62 V and 15 ns at 1.3 V at ss.
-The access benches of the same run give the same ss figures (3.11 ns and
-7.21 ns at 0 C, 3.19 ns and 6.50 ns at 85 C).
+The access benches of the same run give the same ss figures (3.60 ns and
+8.47 ns at 0 C, 3.68 ns and 7.57 ns at 85 C). Before the periphery was drawn
+(revision c694c21) they were 3.11 and 7.21 ns at 0 C, and 3.19 and 6.50 ns
+at 85 C.
 
 Electrical characteristics
 --------------------------
 
 Every figure below comes from the ``signoff run signoff/bhars.toml`` of a
-whole ``.ci/run`` on a clean clone of revision c694c21, in which every row
+whole ``.ci/run`` on a clean clone of revision 9009981, in which every row
 passed (SIGNOFF OPEN, for one planted fault that no longer fails its row).
-The fs read-failure figure comes from ``signoff sim`` on revision 227ea75,
-because that run left it unmeasured. The worst value over the row's corners, temperatures and samples is
-given. "Extracted" means the whole macro with the drawn core extracted by Magic
-(capacitance only) in every bit group and the extracted cell in the other
-columns, the decoders, delay chain and controller as schematics. "Extracted
+The worst value over the row's corners, temperatures and samples is given.
+"Extracted" means the whole macro with every drawn leaf extracted by Magic
+(capacitance only): the core and the three columns of each bit group, the row
+and column decoders and the delay chain, joined by the wire loads of the drawn
+top and driven by the routed controller in the kit's cells. "Extracted
 cell" means a bench of one cell or column with the drawn cell extracted.
 "Model" means the Python model of ``bhars/model.py`` fed by block benches of
 the same run.
@@ -337,12 +340,12 @@ the same run.
      - extracted
    * - Clock to dout, full speed, 1.62 V
      - 5 ns
-     - 3.19 ns
+     - 3.68 ns
      - ss, 0 and 85 C
      - extracted
    * - Clock to dout, low-voltage mode, 1.3 V
      - 15 ns (goal 10 ns)
-     - 7.21 ns
+     - 8.47 ns
      - ss, 0 and 85 C
      - extracted
    * - Read static noise margin, 1.3 V, mean less 3 sigma of 30
@@ -352,7 +355,7 @@ the same run.
      - extracted cell
    * - Write margin, 1.3 V, mean less 3 sigma of 30
      - 150 mV
-     - 307.2 mV
+     - 299.7 mV
      - ss, 0 C
      - extracted cell
    * - Array standby current, bitlines precharged
@@ -362,32 +365,32 @@ the same run.
      - extracted cell
    * - Average power, 50 MHz of alternating reads and writes
      - 500 uW
-     - 250 uW
+     - 319 uW
      - tt, 1.8 V
      - extracted
    * - Weakest cell's bitline split at SAE, full speed
      - 200 mV
-     - 347.5 mV (pattern, ss), 348.4 mV (model, sf)
+     - 386.5 mV (pattern, ss), 397.4 mV (model, sf, 0 C)
      - every corner
      - extracted, model
    * - Weakest cell's bitline split at SAE, low-voltage mode
      - 200 mV
-     - 289.3 mV (pattern, ss), 282.0 mV (model, sf)
+     - 307.7 mV (pattern, ss), 302.8 mV (model, sf, 0 C)
      - every corner
      - extracted, model
    * - Model against the macro on access time, each mode
      - 15 %
-     - 3.2 %
-     - ff, 0 C (every corner, 0 and 85 C)
+     - 5.4 %
+     - ff, 0 C, full speed (every corner, 0 and 85 C)
      - model
    * - Model's split at SAE against the macro's, each mode
      - 15 %
-     - 8.0 %
-     - fs, 85 C, low-voltage mode (every corner, 0 and 85 C)
+     - 13.4 %
+     - ss, 0 C, low-voltage mode (every corner, 0 and 85 C)
      - model
    * - Read failure probability per bit per read, 1.3 V (goal)
      - 1e-9
-     - 2.9e-19 (ss), 1.2e-16 (fs)
+     - 5.3e-21 (ss, 0 C), 1.3e-24 (ss, 85 C), 1.1e-17 (fs)
      - ss, 0 and 85 C; fs, 0 C
      - most probable failure point
    * - Cell area, bounding box
@@ -446,31 +449,32 @@ upper bound of the sampling.
      - Probability
      - Importance sampling, read of 1
    * - ss, 0 C
-     - 9.48
-     - 8.90
-     - 2.9e-19
-     - 2.4e-21 to 8.6e-20 over three seeds
+     - 10.01
+     - 9.37
+     - 5.3e-21
+     - 2.7e-23 to 2.3e-21 over three seeds
    * - ss, 85 C
-     - 10.64
-     - 9.97
-     - 3.0e-23
-     - 5.1e-26 to 1.2e-23 over three seeds
+     - 10.70
+     - 10.17
+     - 1.3e-24
+     - 4.9e-27 to 5.5e-25 over three seeds
    * - fs, 0 C
-     - 8.84
-     - 8.20
-     - 1.2e-16
-     - 3.9e-18 to 3.4e-17 over three seeds
+     - 10.72
+     - 8.59
+     - 1.1e-17
+     - 4.5e-18, one seed
 
 At the most probable point the read driver is 8 to 10 sigma weak (about 0.5 V
-of threshold) and every device of the amplifier stays within 1.7 sigma, so the
+of threshold) and every device of the amplifier stays within 2.1 sigma, so the
 read fails where the cell barely discharges its bitline. A read of 1 is the
-weaker at every corner, by 0.6 to 0.7 sigma. The search takes a few gradient steps
+weaker at every corner, by 0.5 to 0.6 sigma at ss and 2.1 sigma at fs, whose
+most probable point also shifts the right p latch device by 2.1 sigma. The search takes a few gradient steps
 from a fixed start, so beta is the smallest failing shift that it found, not
 a proven minimum, and 16 draws give an importance-sampling check that moves
 over an order of magnitude with its seed. The mismatch of the other devices
 (precharge, mux leg, decoders and the sense enable chain) is not part of the
-figure. The ss figures are from the CI run of revision c694c21 and the fs
-figures from ``signoff sim`` on revision 227ea75.
+figure. Every figure is from the CI run of revision 9009981, on the drawn
+core, row decoder and delay chain.
 
 Read margin beside a 6T-style cell
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -597,7 +601,7 @@ Plots
 
 The plots are drawn by ``make plots RUN=build/signoff/bhars`` from the folder
 of a signoff run (``scripts/datasheet_plots.py``). Those below come from the CI
-run of revision c694c21.
+run of revision 9009981.
 
 .. figure:: butterfly.png
 

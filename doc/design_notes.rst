@@ -791,17 +791,31 @@ Read-failure runs stopped at their first step
    and all 25 batches that had stopped, in that run and in one after it,
    went through, while a batch that had run before moved by under 1 uV.
    ``signoff sim`` of model_fail at ss, 85 C with three samples then
-   stopped no batch and gave 1.283e-24 (outside CI).
+   stopped no batch and gave 1.283e-24 (outside CI), and so did the CI run
+   of revision 9009981, where no batch at any condition stopped.
 
 CI time with the whole macro drawn
-   The whole ``.ci/run`` on a clean clone of revision 0ef0990 stopped after 114
-   minutes (the specification's configuration alone 6,779 s and 598
-   CPU-minutes, its largest process 3.85 GB), against the 85 minutes set for it, with 6 jobs (23.4 GB available). With
-   every leaf extracted a pattern run holds 3.7 GB, not 3.1, and takes 33 to
-   44 minutes, 377 CPU-minutes for the ten, and the read-failure runs take
-   longer where a batch runs again without the guesses. The specification's configuration ended SIGNOFF FAIL, because the model bench found no wl_en edge in its front end at sf, 0 C, 1.3 V, and the whole macro's configuration did not run. Jobs are
-   now sized by 3.75 GB a whole-macro run, which gives the same 6 jobs on this
-   machine.
+   The whole ``.ci/run`` on a clean clone of revision 0ef0990 stopped after
+   114 minutes (the specification's configuration alone 6,779 s and 598
+   CPU-minutes, its largest process 3.85 GB), against the 85 minutes set for
+   it, with 6 jobs (23.4 GB available). With every leaf extracted a pattern
+   run holds 3.7 GB, not 3.1, and takes 33 to 44 minutes, 377 CPU-minutes for
+   the ten, and the read-failure runs took longer where a batch ran again
+   without the guesses. The specification's configuration ended SIGNOFF FAIL,
+   because the model bench found no wl_en edge in its front end at sf, 0 C,
+   1.3 V, and the whole macro's configuration did not run. Jobs are now sized
+   by 3.75 GB a whole-macro run, which gives the same 6 jobs on this machine.
+
+   The whole ``.ci/run`` on a clean clone of revision 9009981, with the front
+   end and the read-failure batches mended and huge pages under the
+   simulators, passed in 99 minutes with 6 jobs (23.5 GB available) and 552
+   CPU-minutes of signoff runs. The specification's configuration took
+   5,623 s and 538 CPU-minutes: 363 for the ten pattern runs, 100 for the
+   model bench, 27 for the read-failure runs (67 before) and 48 for the rest.
+   Its pattern runs fill all six jobs for 38 minutes and four of them for 37
+   more. Run alone, a pattern run would take about 23 minutes by the 400 ns
+   slice below, so the memory that six runs share and the two waves set most
+   of the wall time. Both figures stay over their marks.
 
 Model front end clocked before reset reached the latches
    In the routed controller rst_n passes two hold buffers on its way to the
@@ -811,18 +825,23 @@ Model front end clocked before reset reached the latches
    clk now rises 5.85 ns after rst_n. ``signoff sim`` of the model bench at
    sf, 0 C then measured 1.352 ns from clk to wl_en at 1.3 V and met all six
    rows (access agreement 3.0 and 2.1 %, split agreement 8.1 and 7.5 %,
-   weakest split 397.4 and 302.8 mV), outside CI.
+   weakest split 397.4 and 302.8 mV), outside CI. The CI run of revision
+   9009981 met the six rows at every condition.
 
 Whole-macro runs bound by memory
    A whole-macro ngspice run holds 3.6 GB, most of it the kit's model cards
    copied for each of its 4,692 transistors, and at each step it walks the
    device data of all of them. A 400 ns slice of the tt pattern deck of the
-   CI run of revision 0ef0990, run by hand in ngspice, took 99 s
-   of transient analysis alone and 150 s beside four others, so six runs
-   side by side lose a third of their speed to the memory. With the heap on
+   CI run of revision 0ef0990, run by hand in ngspice, took 99 s of
+   transient analysis alone and 150 s beside four others, so six runs side
+   by side lose a third of their speed to the memory. With the heap on
    transparent huge pages (``GLIBC_TUNABLES=glibc.malloc.hugetlb=1``, which
-   ``.ci/run`` and the Makefile export) the same slice took 126 s in place of
-   150 s beside three others (3:01 in place of 3:50 and 4:24 of wall time),
-   and its waveforms came out the same to the bit. Without its extracted
-   capacitors the slice took a fifth less time. Grounding the coupling
-   capacitors under 0.1 fF saved 12 % of the transient and was not taken up.
+   ``.ci/run`` and the Makefile export) the slice took 126 s in place of
+   146 s beside three copies without them, and its waveforms came out the
+   same to the bit. Most of that gain was memory taken from the copies
+   beside it. In the CI run of revision 9009981, where every run had huge
+   pages, the five full-speed pattern runs took 33 to 38 minutes against 34
+   to 39 in the run of 0ef0990, and the five low-voltage ones, which ran four
+   at a time, 33 to 41 against 37 to 45. Without its extracted capacitors the
+   slice took a fifth less time. Grounding the coupling capacitors under
+   0.1 fF saved 12 % of the transient and was not taken up.

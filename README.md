@@ -183,24 +183,17 @@ kit's cell SPICE; every bench simulates that netlist.
 ## Results
 
 Every figure below comes from one run: `signoff run signoff/bhars.toml` in a
-whole `.ci/run` on a clean clone of revision 0ef0990 (2026-12-26), in which
+whole `.ci/run` on a clean clone of revision 9009981 (2026-12-26), in which
 every leaf is drawn and simulated extracted by Magic (capacitance only): the
 cell, the core and the three columns of each bit group, the row decoder, the
 column decoder and the delay chain, joined by the wired macro netlist and
 driven by the routed controller. "Extracted cell" means a bench of one cell or
 column with the drawn cell extracted. The worst value over the run's corners,
 temperatures and samples is given. Before the periphery was drawn (CI run of
-revision c694c21) the access was 3.19 ns and 7.21 ns at ss; the drawn delay
+revision c694c21) the access was 3.19 ns and 7.21 ns at ss. The drawn delay
 chain is about a third slower than its schematic, which lengthens the access
-and widens the split. The read-failure rows at ss, 85 C were not measured in
-this run: every one of their three samples stopped on a transient that could
-not take its first step, with and without the operating point's guesses, and
-as stretch rows they did not fail the run; they stand in `signoff/pending`.
-That run ended SIGNOFF FAIL: the model bench could not measure its front end
-at sf, 0 C in the low-voltage mode (wl_en never crossed half the supply in
-`benches/model/front.sp` with the routed controller), so the six model rows
-had no value at that one condition; their figures below are the worst over
-the other nine.
+and widens the split. Every row was met. The configuration ended SIGNOFF OPEN
+only because one planted fault is a listed miss (see Planted faults).
 
 | Row | Limit | Result | Netlist | Bench and corners |
 |---|---|---|---|---|
@@ -216,11 +209,11 @@ the other nine.
 | standby_leakage, ff, 85 C, 1.98 V | 2 uA | 0.019 uA | extracted cell | leakage, ff |
 | power, tt, 50 MHz | 500 uW | 319 uW | extracted | power, tt |
 | model_agreement: model against the macro's access, full speed | 15 % | 5.4 % (ff, 0 C) | extracted | model, every corner, 0 and 85 C |
-| model_agreement_low: the same, low-voltage mode | 15 % | 10.3 % (sf, 85 C) | extracted | model, every corner, 0 and 85 C |
-| model_split, model_split_low: model's weakest-cell split at SAE (own rows) | 200 mV | 397.4 mV (sf, 0 C), 350.4 mV (ss, 0 C) | extracted | model, every corner, 0 and 85 C |
+| model_agreement_low: the same, low-voltage mode | 15 % | 3.8 % (ff, 0 C) | extracted | model, every corner, 0 and 85 C |
+| model_split, model_split_low: model's weakest-cell split at SAE (own rows) | 200 mV | 397.4 mV (sf, 0 C), 302.8 mV (sf, 0 C) | extracted | model, every corner, 0 and 85 C |
 | model_split_agreement, model_split_agreement_low: model's split against the macro's at SAE (own rows) | 15 % | 11.0 %, 13.4 % (ss, 0 C) | extracted | model, every corner, 0 and 85 C |
 | split_fs_hot: the same alone, full speed (own row) | 200 mV | 514.8 mV | extracted | split, fs, 85 C |
-| read_fail (stretch): read-failure probability per bit per read, 1.3 V | 1e-9 | 5.3e-21 (0 C); not measured at 85 C | extracted | model_fail, ss, 0 and 85 C, 3 samples |
+| read_fail (stretch): read-failure probability per bit per read, 1.3 V | 1e-9 | 5.3e-21 (0 C), 1.3e-24 (85 C) | extracted | model_fail, ss, 0 and 85 C, 3 samples |
 | rsnm, 1.3 V, mean - 3 sigma of 30 | 120 mV | 293.8 mV (sf, 0 C) | extracted cell | rsnm, every corner, 0 and 85 C |
 | write_margin, ss, 1.3 V, 0 C, mean - 3 sigma of 30 | 150 mV | 299.7 mV | extracted cell | wm, ss |
 | cell_area (reported) | none | 23.37 um2 (bounding box) | drawn cell | LVS of bhars_cell |
@@ -281,9 +274,10 @@ of the project, and a short run of one row must fail on it.
 | Fault | Patch | Caught by |
 |---|---|---|
 | The column decoder ignores the column bits, so a write reaches all four words of the row | `column_decoder_ignores_column.patch` | walk_tt, the seven-address walk at tt |
-| The sense enable chain's MOS loads are drawn at 0.15 um instead of 1.5 um, so SAE fires early | `delay_chain_loads_minimum_length.patch` | split_fs_hot, the model's split at SAE at fs, 85 C |
+| The sense enable chain's MOS loads are drawn at 0.15 um instead of 1.5 um, so SAE fires early | `delay_chain_loads_minimum_length.patch` | aimed at split_fs_hot, the model's split at SAE at fs, 85 C, which it no longer breaks (443.4 mV against 514.8 mV clean and the row's 200 mV), so it stands in `signoff/pending` as a listed miss |
 | The controller releases precharge while the replica WL is still high | `controller_precharge_before_wl_falls.patch` | logic_bench, the controller's self-checking bench |
 | BL and BLB crossed at the drawn core's mux leg | `core_layout_crossed_bitlines.patch` | LVS of `signoff/bhars_core.toml` |
+| Row 5's WL strap reaches row 6's WL rail as well, across the vss rail between them | `row_decoder_strap_on_neighbour.patch` | LVS of `signoff/bhars_macro.toml` |
 
 ## Rows that do not apply
 
