@@ -135,13 +135,20 @@ intended value is taken: the right WL and WWL reach 90 % of the supply at the
 far end, no other line passes 10 %, write data holds while WWL is high, and the
 read flag is right. Each figure is bisected to 10 ps by ``make setup-hold``,
 which covers every corner at 0 and 85 C in both modes at the corner's supply
-(400 figures). The run on revision 8c31eab (``doc/setup_hold.csv``) was
-stopped after 102 minutes of wall time with 147 figures closed: ss and ff at
-0 and 85 C at full speed and in the low-voltage mode, except 13 of the 20
-figures of ff, 85 C, 1.5 V, which the table leaves out. The bisections in
-progress when it stopped were dropped. fs, sf and tt were not bisected, so the
-figures below are not shown to hold there. The table gives the larger of the rising
-and falling input's figure. A negative figure means that the input may move on
+(400 figures). Its runs were stopped and taken up again, and
+``doc/setup_hold.csv`` holds the 263 figures they closed: every figure at ss,
+ff and fs, all of sf, 0 C at full speed and 3 of the 20 of sf, 85 C at full
+speed. The rest of sf and all of tt were not bisected, so the figures below
+are not shown to hold there. The ss and ff figures, except 13 of ff, 85 C,
+1.5 V, were bisected on revision 8c31eab, where the decoders and the delay
+chain were still schematics (1,329 runs in 102 minutes). The other 116 were
+bisected on revision 9009981, with every drawn leaf extracted, in 1,145 runs
+over 75 minutes at five and six jobs. The bisections in progress at each stop
+were dropped. Two ss, 0 C, 1.3 V figures bisected again on revision 9009981
+gave 1.848 ns of setup for addr0 rising (1.428 ns on 8c31eab) and 1.779 ns
+for addr2 rising (1.789 ns), so the ss and ff rows of the table may be up to
+0.42 ns short of the drawn periphery's and stay to be bisected again. The table gives the larger of the rising and falling input's
+figure. A negative figure means that the input may move on
 the other side of the edge.
 
 .. list-table:: Setup and hold to clk rising, ns
@@ -204,13 +211,56 @@ the other side of the edge.
      - 1.009
      - -0.898
      - -0.898
+   * - ff, 85 C, 1.5 V, low-voltage
+     - 1.196
+     - 0.910
+     - 0.910
+     - 0.913
+     - -0.818
+     - -0.824
+   * - fs, 0 C, 1.62 V, full speed
+     - 1.238
+     - 0.818
+     - 0.818
+     - 0.828
+     - -0.758
+     - -0.748
+   * - fs, 85 C, 1.62 V, full speed
+     - 1.227
+     - 0.826
+     - 0.826
+     - 0.842
+     - -0.776
+     - -0.766
+   * - fs, 0 C, 1.3 V, low-voltage
+     - 2.464
+     - 1.820
+     - 1.810
+     - 1.810
+     - -1.679
+     - -1.660
+   * - fs, 85 C, 1.3 V, low-voltage
+     - 2.079
+     - 1.499
+     - 1.495
+     - 1.507
+     - -1.415
+     - -1.396
+   * - sf, 0 C, 1.62 V, full speed
+     - 1.531
+     - 1.150
+     - 1.150
+     - 1.218
+     - -1.031
+     - -1.037
 
 The worst figure of each input over these conditions, plus the 10 ps
 bisection step and a guard band of 100 ps, gives the figures to design with:
-1.90 ns of setup for addr, 1.19 ns for din, 1.15 ns for we and 1.41 ns for en,
-all at ss, 0 C, 1.3 V, and a hold of -0.32 ns for every input (the worst,
--0.426 ns, at ff, 0 C, 1.98 V), so an input may change from 0.32 ns before the
-rising edge. The flow's hold buffers delay every input on its way to the
+2.58 ns of setup for addr, 1.93 ns for din, 1.92 ns for we and 1.92 ns for en,
+all at fs, 0 C, 1.3 V, and a hold of -0.31 ns for every input (the worst,
+-0.426 ns, at ff, 0 C, 1.98 V), so an input may change from 0.31 ns before the
+rising edge. Before fs was bisected the worst setups were at ss, 0 C, 1.3 V,
+0.52 to 0.77 ns shorter. The flow's hold buffers delay every input on its way to the
 latches, which is why the setup is long and the hold negative. Only addr0,
 addr2, din0, we and en were bisected. In the routed netlist each input has its
 own port buffer, hold buffers and wire, so the other address and data bits
