@@ -772,6 +772,15 @@ Setup and hold taken up from the wrong netlist
    script now keeps a stopped run's figures in its work folder, stamped with
    the controller netlist's hash, and takes them up only for that netlist.
 
+Setup quoted from the older bench
+   The datasheet's setup came from ss and ff, bisected on revision 8c31eab
+   with the decoders and the delay chain as schematics. fs, bisected on
+   revision 9009981 with every leaf extracted, gave setups 0.52 to 0.77 ns
+   longer at 0 C, 1.3 V (2.464 ns for addr), and addr0 rising at ss, 0 C,
+   1.3 V came out 1.848 ns on the later revision against 1.428 ns before. The
+   datasheet now quotes fs, and the ss and ff figures are to be bisected
+   again.
+
 Read-failure runs stopped at their first step
    With the drawn leaves, every read-failure run stopped with "Timestep too
    small" at the first step of a batch's transient. The twelve load cells on
