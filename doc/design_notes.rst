@@ -847,10 +847,10 @@ Whole-macro runs bound by memory
    transparent huge pages (``GLIBC_TUNABLES=glibc.malloc.hugetlb=1``, which
    ``.ci/run`` and the Makefile export) the slice took 126 s in place of
    146 s beside three copies without them, and its waveforms came out the
-   same to the bit. Most of that gain was memory taken from the copies
-   beside it. In the CI run of revision 9009981, where every run had huge
-   pages, the five full-speed pattern runs took 33 to 38 minutes against 34
-   to 39 in the run of 0ef0990, and the five low-voltage ones, which ran four
-   at a time, 33 to 41 against 37 to 45. Without its extracted capacitors the
+   same to the bit. In the CI run of revision 9009981, where every run had
+   huge pages, the gain was far smaller: the five full-speed pattern runs
+   took 33 to 38 minutes against 34 to 39 in the run of 0ef0990, and the five
+   low-voltage ones, four of which ran after the first wave, 33 to 41 against
+   37 to 45. Without its extracted capacitors the
    slice took a fifth less time. Grounding the coupling capacitors under
    0.1 fF saved 12 % of the transient and was not taken up.
