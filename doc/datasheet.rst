@@ -128,28 +128,27 @@ Setup and hold
 ~~~~~~~~~~~~~~
 
 Setup and hold are measured at the pins, from the 50 % point of clk rising to
-the 50 % point of the input, on the routed controller (its port buffers, hold
-buffers and clock tree) in transistors with the decoders and the array's
-estimated loads (``benches/setup_hold.sp``). An access passes when the
-intended value is taken: the right WL and WWL reach 90 % of the supply at the
-far end, no other line passes 10 %, write data holds while WWL is high, and the
-read flag is right. Each figure is bisected to 10 ps by ``make setup-hold``,
-which covers every corner at 0 and 85 C in both modes at the corner's supply
-(400 figures). Its runs were stopped and taken up again, and
-``doc/setup_hold.csv`` holds the 263 figures they closed: every figure at ss,
-ff and fs, all of sf, 0 C at full speed and 3 of the 20 of sf, 85 C at full
-speed. The rest of sf and all of tt were not bisected, so the figures below
-are not shown to hold there. The ss and ff figures, except 13 of ff, 85 C,
-1.5 V, were bisected on revision 8c31eab, where the decoders and the delay
-chain were still schematics (1,329 runs in 102 minutes). The other 116 were
-bisected on revision 9009981, with every drawn leaf extracted, in 1,145 runs
-over 75 minutes at five and six jobs. The bisections in progress at each stop
-were dropped. Two ss, 0 C, 1.3 V figures bisected again on revision 9009981
-gave 1.848 ns of setup for addr0 rising (1.428 ns on 8c31eab) and 1.779 ns
-for addr2 rising (1.789 ns), so the ss and ff rows of the table may be up to
-0.42 ns short of the drawn periphery's and stay to be bisected again. The table gives the larger of the rising and falling input's
-figure. A negative figure means that the input may move on
-the other side of the edge.
+the 50 % point of the input, on the routed controller (its hold buffers, port
+buffers and clock tree) in transistors, with the decoders and the array's
+estimated loads (``benches/setup_hold.sp``). An access passes when the intended
+value is taken: the right WL and WWL reach 90 % of the supply at the far end,
+no other line passes 10 %, write data holds while WWL is high, and the read
+flag is right. Each figure is bisected to 10 ps by ``make setup-hold``, which
+covers every corner at 0 and 85 C in both modes at the corner's supply (400
+figures). Its runs were stopped and taken up again, and ``doc/setup_hold.csv``
+holds the 263 figures they closed: every figure at ss, ff and fs, all of sf, 0
+C at full speed and 3 of the 20 of sf, 85 C at full speed. The rest of sf and
+all of tt were not bisected. The ss and ff figures, except 13 of ff, 85 C, 1.5
+V, were bisected on revision 8c31eab, where the decoders and the delay chain
+were still schematics (1,329 runs in 102 minutes). The other 116 were bisected
+on revision 9009981, with every drawn leaf extracted, in 1,145 runs over 75
+minutes at five and six jobs. The bisections in progress at each stop were
+dropped. Two ss, 0 C, 1.3 V figures bisected again on revision 9009981 gave
+1.848 ns of setup for addr0 rising (1.428 ns on 8c31eab) and 1.779 ns for addr2
+rising (1.789 ns), so the ss and ff rows of the table may be up to 0.42 ns
+short of the drawn periphery's and stay to be bisected again. The table gives
+the larger of the rising and falling input's figure. A negative figure means
+that the input may move on the other side of the edge.
 
 .. list-table:: Setup and hold to clk rising, ns
    :header-rows: 1
@@ -255,19 +254,21 @@ the other side of the edge.
      - -1.037
 
 The worst figure of each input over these conditions, plus the 10 ps
-bisection step and a guard band of 100 ps, gives the figures to design with:
-2.58 ns of setup for addr, 1.93 ns for din, 1.92 ns for we and 1.92 ns for en,
-all at fs, 0 C, 1.3 V, and a hold of -0.31 ns for every input (the worst,
--0.426 ns, at ff, 0 C, 1.98 V), so an input may change from 0.31 ns before the
-rising edge. Before fs was bisected the worst setups were at ss, 0 C, 1.3 V,
-0.52 to 0.77 ns shorter. The flow's hold buffers delay every input on its way to the
-latches, which is why the setup is long and the hold negative. Only addr0,
+bisection step and a guard band of 100 ps, is 2.58 ns of setup for addr,
+1.93 ns for din, 1.92 ns for we and 1.92 ns for en, all at fs, 0 C, 1.3 V, and
+a hold of -0.31 ns for every input (the worst, -0.426 ns, at ff, 0 C, 1.98 V).
+These figures come from the kit's cell netlists of the controller, which carry
+no junction or wire capacitance, and the drawn macro's inputs are slower. In
+the low-voltage mode at ss, fs, sf and tt, and at sf, 0 C, 1.62 V, an input
+that changes at these setups and at the hold of -0.31 ns is taken wrongly, so
+they are not figures to design with. Every input but clk first meets a
+``dlygate4sd3_1`` hold buffer, whose delay rests on its internal nodes, and
+the hold buffers are why the setup is long and the hold negative. Only addr0,
 addr2, din0, we and en were bisected. In the routed netlist each input has its
-own port buffer, hold buffers and wire, so the other address and data bits
+own hold buffers, port buffer and wire, so the other address and data bits
 were not shown to match them. rst_n is an asynchronous clear and speed changes
 only while the macro is idle, so neither has a setup or hold figure, and reset
-recovery was not characterised. The whole macro was not used to confirm a
-bisected point with this controller.
+recovery was not characterised.
 
 Input capacitance
 ~~~~~~~~~~~~~~~~~
@@ -275,12 +276,14 @@ Input capacitance
 Each input was stepped through 500 ohm at tt, 1.8 V, 27 C, with the macro idle
 (clk low, en low, latches open), and its charge divided by the swing, on the
 routed controller (``benches/pin_cap.sp``, ``doc/pin_capacitance.csv``,
-``python3 scripts/setup_hold.py --only capacitance`` on revision 8c31eab,
-whose controller netlist is the one of every later revision). Every input but
-clk meets the ``buf_2`` port buffer that the flow puts at the pin, so the
-figures hold the buffer's input but not the short routed wire to it, which the
-benches do not carry. Rising and falling edges agree within 0.1 fF; the table
-gives the larger. A 10 fF capacitor on the same bench read 10.00 fF.
+``python3 scripts/setup_hold.py --only capacitance`` on revision 8c31eab, whose
+controller netlist is the one of every later revision). The figures are the
+gate of the first cell on the kit's netlist, without the cell's layout or the
+routed pin wire, so the drawn pins load a driver with more. That cell is a
+``dlygate4sd3_1`` hold buffer at every input but clk, and clk meets a
+``nor2_1``, an ``a211o_1`` and an ``and3_1``. Rising and falling edges agree
+within 0.1 fF; the table gives the larger. A 10 fF capacitor on the same bench
+read 10.00 fF.
 
 .. list-table:: Input capacitance at tt, fF
    :header-rows: 1
@@ -301,10 +304,11 @@ Clock to data out
 Clock to dout is measured from clk rising at the pin to dout crossing half the
 supply into 10 fF, for word 0 of the top row at bit 3, the bit farthest from
 the word line drivers, in a read that moves dout up and one that moves it down,
-and the slower is given. Every figure below is the whole macro in transistors,
-as the model bench simulates it beside its
-estimate, in the ``signoff run`` of CI on revision 9009981, with every leaf
-extracted and the routed controller. Full speed runs at
+and the slower is given. Every figure below is the wired macro in
+transistors, as the model bench simulates it beside its estimate, in the
+``signoff run`` of CI on revision 9009981, with every leaf extracted and the
+routed controller's cells on the kit's netlists, without their junction and
+wire capacitance. The flat-extracted drawn macro is slower. Full speed runs at
 the corner's supply, and the low-voltage mode at the corner's low supply.
 
 .. list-table:: Clock to dout, ns
@@ -348,7 +352,9 @@ the corner's supply, and the low-voltage mode at the corner's low supply.
      - 1.3 V
      - 6.78 / 6.37
 
-The specification holds access to 5 ns at 1.62 V and 15 ns at 1.3 V at ss.
+The specification holds access to 5 ns at 1.62 V and 15 ns at 1.3 V at ss,
+with 10 ns at 1.3 V as a goal, which the flat-extracted drawn macro misses at
+ss, 0 C.
 The access benches of the same run give the same ss figures (3.60 ns and
 8.47 ns at 0 C, 3.68 ns and 7.57 ns at 85 C). Before the periphery was drawn
 (revision c694c21) they were 3.11 and 7.21 ns at 0 C, and 3.19 and 6.50 ns
@@ -364,7 +370,9 @@ The worst value over the row's corners, temperatures and samples is given.
 "Extracted" means the whole macro with every drawn leaf extracted by Magic
 (capacitance only): the core and the three columns of each bit group, the row
 and column decoders and the delay chain, joined by the wire loads of the drawn
-top and driven by the routed controller in the kit's cells. "Extracted
+top and driven by the routed controller on the kit's cell netlists, which
+carry no junction or wire capacitance. It is not the flat extraction of the
+drawn macro, which is slower and draws more. "Extracted
 cell" means a bench of one cell or column with the drawn cell extracted.
 "Model" means the Python model of ``bhars/model.py`` fed by block benches of
 the same run.
@@ -390,12 +398,12 @@ the same run.
      - extracted
    * - Clock to dout, full speed, 1.62 V
      - 5 ns
-     - 3.68 ns
+     - 3.68 ns (the drawn macro is slower)
      - ss, 0 and 85 C
      - extracted
    * - Clock to dout, low-voltage mode, 1.3 V
      - 15 ns (goal 10 ns)
-     - 8.47 ns
+     - 8.47 ns (the drawn macro is slower and misses the goal at ss, 0 C)
      - ss, 0 and 85 C
      - extracted
    * - Read static noise margin, 1.3 V, mean less 3 sigma of 30
@@ -415,7 +423,7 @@ the same run.
      - extracted cell
    * - Average power, 50 MHz of alternating reads and writes
      - 500 uW
-     - 319 uW
+     - 319 uW (the drawn macro draws more)
      - tt, 1.8 V
      - extracted
    * - Weakest cell's bitline split at SAE, full speed

@@ -338,3 +338,10 @@ whole macro's layout.
        the start over 3.5 GB; ``.ci/run`` prints them with each run's largest
        process.
      - ``.ci/run``'s own output
+   * - W10
+     - The controller's cell netlists carry no junctions or wire, so
+       published setup, hold, access, power and pin capacitance were light
+       for the drawn macro.
+     - misleads a user
+     - Documents name the view and its misses.
+     - read, not a run

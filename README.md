@@ -187,13 +187,17 @@ whole `.ci/run` on a clean clone of revision 9009981 (2026-12-26), in which
 every leaf is drawn and simulated extracted by Magic (capacitance only): the
 cell, the core and the three columns of each bit group, the row decoder, the
 column decoder and the delay chain, joined by the wired macro netlist and
-driven by the routed controller. "Extracted cell" means a bench of one cell or
-column with the drawn cell extracted. The worst value over the run's corners,
+driven by the routed controller. The controller's cells are simulated from
+the kit's netlists, which carry no junction or wire capacitance, so its clock
+path and hold buffers are fast and light, and the flat-extracted drawn macro
+is slower and draws more. "Extracted cell" means a bench of one cell or column
+with the drawn cell extracted. The worst value over the run's corners,
 temperatures and samples is given. Before the periphery was drawn (CI run of
 revision c694c21) the access was 3.19 ns and 7.21 ns at ss. The drawn delay
 chain is about a third slower than its schematic, which lengthens the access
-and widens the split. Every row was met. The configuration ended SIGNOFF OPEN
-only because one planted fault is a listed miss (see Planted faults).
+and widens the split. Every row was met in this run. The configuration ended
+SIGNOFF OPEN only because one planted fault is a listed miss (see Planted
+faults).
 
 | Row | Limit | Result | Netlist | Bench and corners |
 |---|---|---|---|---|
@@ -204,10 +208,10 @@ only because one planted fault is a listed miss (see Planted faults).
 | function_low: pattern errors, low-voltage mode | 0 | 0 at tt, ss, ff, sf, fs | extracted | pattern_low, each corner |
 | half_select_flips_low, half_select_rise_low | 0, 25 % | 0, 0.41 % (ff) | extracted | pattern_low, each corner |
 | weakest-cell split at SAE, low-voltage mode (own check) | 200 mV | 307.7 mV (ss) | extracted | pattern_low, each corner |
-| access_1v62, ss, 0 and 85 C | 5 ns | 3.68 ns (85 C) | extracted | access, ss |
-| access_1v3, ss, 1.3 V, 0 and 85 C | 15 ns (stretch 10) | 8.47 ns (0 C) | extracted | access_low, ss |
+| access_1v62, ss, 0 and 85 C | 5 ns | 3.68 ns (85 C), the drawn macro slower | extracted | access, ss |
+| access_1v3, ss, 1.3 V, 0 and 85 C | 15 ns (stretch 10) | 8.47 ns (0 C), the drawn macro slower and missing the stretch at 0 C | extracted | access_low, ss |
 | standby_leakage, ff, 85 C, 1.98 V | 2 uA | 0.019 uA | extracted cell | leakage, ff |
-| power, tt, 50 MHz | 500 uW | 319 uW | extracted | power, tt |
+| power, tt, 50 MHz | 500 uW | 319 uW, the drawn macro more | extracted | power, tt |
 | model_agreement: model against the macro's access, full speed | 15 % | 5.4 % (ff, 0 C) | extracted | model, every corner, 0 and 85 C |
 | model_agreement_low: the same, low-voltage mode | 15 % | 3.8 % (ff, 0 C) | extracted | model, every corner, 0 and 85 C |
 | model_split, model_split_low: model's weakest-cell split at SAE (own rows) | 200 mV | 397.4 mV (sf, 0 C), 302.8 mV (sf, 0 C) | extracted | model, every corner, 0 and 85 C |
