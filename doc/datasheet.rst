@@ -130,25 +130,26 @@ Setup and hold
 Setup and hold are measured at the pins, from the 50 % point of clk rising to
 the 50 % point of the input, on the routed controller (its hold buffers, port
 buffers and clock tree) in transistors, with the decoders and the array's
-estimated loads (``benches/setup_hold.sp``). An access passes when the intended
-value is taken: the right WL and WWL reach 90 % of the supply at the far end,
-no other line passes 10 %, write data holds while WWL is high, and the read
-flag is right. Each figure is bisected to 10 ps by ``make setup-hold``, which
-covers every corner at 0 and 85 C in both modes at the corner's supply (400
-figures). Its runs were stopped and taken up again, and ``doc/setup_hold.csv``
-holds the 263 figures they closed: every figure at ss, ff and fs, all of sf, 0
-C at full speed and 3 of the 20 of sf, 85 C at full speed. The rest of sf and
-all of tt were not bisected. The ss and ff figures, except 13 of ff, 85 C, 1.5
-V, were bisected on revision 8c31eab, where the decoders and the delay chain
-were still schematics (1,329 runs in 102 minutes). The other 116 were bisected
-on revision 9009981, with every drawn leaf extracted, in 1,145 runs over 75
-minutes at five and six jobs. The bisections in progress at each stop were
-dropped. Two ss, 0 C, 1.3 V figures bisected again on revision 9009981 gave
-1.848 ns of setup for addr0 rising (1.428 ns on 8c31eab) and 1.779 ns for addr2
-rising (1.789 ns), so the ss and ff rows of the table may be up to 0.42 ns
-short of the drawn periphery's and stay to be bisected again. The table gives
-the larger of the rising and falling input's figure. A negative figure means
-that the input may move on the other side of the edge.
+estimated loads (``benches/setup_hold.sp``). An access passes when the
+intended value is taken: the right WL and WWL reach 90 % of the supply at the
+far end, no other line passes 10 %, write data holds while WWL is high, and the
+read flag is right. Each figure is bisected to 10 ps by ``make setup-hold``,
+which covers every corner at 0 and 85 C in both modes at the corner's supply
+(400 figures). Its runs were stopped and taken up again, and
+``doc/setup_hold.csv`` holds the 263 figures they closed: every figure at ss,
+ff and fs, all of sf, 0 C at full speed and 3 of the 20 of sf, 85 C at full
+speed. The rest of sf and all of tt were not bisected. The ss and ff figures,
+except 13 of ff, 85 C, 1.5 V, were bisected on revision 8c31eab, where the
+decoders and the delay chain were still schematics (1,329 runs in 102 minutes).
+The other 116 were bisected on revision 9009981, with every drawn leaf
+extracted, in 1,145 runs over 75 minutes at five and six jobs. The bisections
+in progress at each stop were dropped. Two ss, 0 C, 1.3 V figures bisected
+again on revision 9009981 gave 1.848 ns of setup for addr0 rising (1.428 ns on
+8c31eab) and 1.779 ns for addr2 rising (1.789 ns), so the ss and ff rows of the
+table may be up to 0.42 ns short of the drawn periphery's and stay to be
+bisected again. The table gives the larger of the rising and falling input's
+figure. A negative figure means that the input may move on the other side of
+the edge.
 
 .. list-table:: Setup and hold to clk rising, ns
    :header-rows: 1
@@ -308,8 +309,8 @@ and the slower is given. Every figure below is the wired macro in
 transistors, as the model bench simulates it beside its estimate, in the
 ``signoff run`` of CI on revision 9009981, with every leaf extracted and the
 routed controller's cells on the kit's netlists, without their junction and
-wire capacitance. The flat-extracted drawn macro is slower. Full speed runs at
-the corner's supply, and the low-voltage mode at the corner's low supply.
+wire capacitance. Full speed runs at the corner's supply, and the low-voltage
+mode at the corner's low supply.
 
 .. list-table:: Clock to dout, ns
    :header-rows: 1
@@ -353,8 +354,8 @@ the corner's supply, and the low-voltage mode at the corner's low supply.
      - 6.78 / 6.37
 
 The specification holds access to 5 ns at 1.62 V and 15 ns at 1.3 V at ss,
-with 10 ns at 1.3 V as a goal, which the flat-extracted drawn macro misses at
-ss, 0 C.
+with 10 ns at 1.3 V as a goal. The flat-extracted drawn macro is slower than
+these figures and misses the goal at ss, 0 C.
 The access benches of the same run give the same ss figures (3.60 ns and
 8.47 ns at 0 C, 3.68 ns and 7.57 ns at 85 C). Before the periphery was drawn
 (revision c694c21) they were 3.11 and 7.21 ns at 0 C, and 3.19 and 6.50 ns
