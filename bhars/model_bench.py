@@ -73,13 +73,9 @@ def cell_library(folder):
     return path
 
 
-def cell_states(vsup):
-    """Initial storage nodes: the drawn cores' cells and the schematic row hold 0."""
-    lines = []
-    for group in range(4):
-        for row in range(16):
-            lines.append(f".ic v(xg{group}.xcol_xr{row}_q)=0 v(xg{group}.xcol_xr{row}_qb)={vsup}")
-    return lines
+def cell_states():
+    """Initial storage nodes: the drawn cores' cells hold 0, set on q alone as in the macro's benches."""
+    return [f".ic v(xg{group}.xcol_xr{row}_q)=0" for group in range(4) for row in range(16)]
 
 
 def run_deck(name, folder, deck, setup):
@@ -109,9 +105,9 @@ def need(figures, name, where):
 
 def split_terms(label, folder, setup, vsup):
     """Clock, decoder and chain bench, then the read charge and sensed node over its window."""
-    states = cell_states(vsup)
+    states = cell_states()
     front = run_deck(f"{label}clock, decoders and chain", folder / "front", "front.sp",
-                     setup + states + [f".ic v(xr{column}.q)=0 v(xr{column}.qb)={vsup}"
+                     setup + states + [f".ic v(xr{column}.q)=0"
                                        for column in (1, 2, 3, 5, 6, 7, 9, 10, 11, 13, 14, 15)])
     window = (need(front, "chain_ns", "front") - need(front, "skew_ns", "front")) * 1e-9
     drops = [fraction * vsup for fraction in READ_DROPS]
@@ -161,7 +157,7 @@ def measure_mode(mode, base, common):
     suffix, stimulus = MODES[mode][0], MODES[mode][4]
     vsup, setup = mode_setup(mode, common)
     folder = base / mode
-    states = cell_states(vsup)
+    states = cell_states()
     front, _, current, capacitance = split_terms(f"{mode} ", folder, setup, vsup)
     split_a, split_b = REGENERATION_SPLITS
     sense_states = states + [f".ic v(xg{group}.xsa_q)={0 if group % 2 == 0 else vsup} "

@@ -854,3 +854,34 @@ Whole-macro runs bound by memory
    37 to 45. Without its extracted capacitors the
    slice took a fifth less time. Grounding the coupling capacitors under
    0.1 fF saved 12 % of the transient and was not taken up.
+
+CI past its 120 minutes on a slower machine
+   The whole ``.ci/run`` on a clean clone of revision b48db8b took 8,718 s
+   (145 minutes) on eight cores with 6 jobs, past the 120 that CI allows.
+   Its decks were those of revision 9009981, which passed in 99 minutes, but
+   its signoff runs summed 811 CPU-minutes against 552, and each pattern run
+   took 45 to 57 minutes against 33 to 41, so the machine itself ran about
+   half as slow again. Two costs that leave the waveforms alone were cut.
+
+   Every whole-macro bench set the array by an ``.ic`` on both storage nodes
+   of each cell. With KLU, ngspice clears the row of every ``.ic`` node at
+   each iteration of the operating point by looking it up in every column,
+   and with 512 such nodes the operating point of the walk at tt took 122 s
+   against 164 s of transient analysis (the deck that ``signoff sim`` wrote,
+   run by hand with ``rusage``, three runs side by side). Each cell's latch
+   drives qb from q, so q alone is now set, in the model's decks too. The
+   walk's operating point then took 47 s, ``signoff sim`` of the walk at tt
+   gave every figure as before to the fifth digit, and that of the model
+   bench at tt gave the same figures at 0 C and moved four at 85 C by
+   0.03 % at most.
+
+   The model's clock and decoder, read-charge and sense-amplifier decks
+   stepped at 5 ps at most over the whole run. At 10 ps the clock and
+   decoder deck took 42 % less transient time and moved no delay by more
+   than 0.4 ps at tt, 85 C and ss, 0 C in either mode, the sense amplifier
+   deck moved no delay by more than 0.2 ps, and the read-charge deck moved
+   the read charges by 0.03 % at most and the last and smallest, 0.04 fC, by
+   0.5 % (the decks that ``signoff sim`` and CI wrote, run by hand). The three
+   decks now step at 10 ps at most. With both changes, ``signoff sim`` of the
+   model bench at tt moved the model's access by 1 ps at most, the access
+   agreement by 0.05 points and the split agreement by 0.01 points.

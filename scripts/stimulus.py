@@ -122,8 +122,11 @@ def sources(cycles, period, speed, access=False):
     return "\n".join(lines) + "\n"
 
 
+# Only q is set: the cell's latch drives qb. With KLU, ngspice clears the
+# row of every .ic node at each iteration of the operating point, so every
+# node set adds to that step of a whole-macro run.
 def initial_state():
-    """.ic of every cell from the model's initial contents."""
+    """.ic of every cell's q from the model's initial contents."""
     lines = []
     contents = sequence.initial_contents()
     for address, data in contents.items():
@@ -131,18 +134,17 @@ def initial_state():
         for bit in range(sequence.BITS):
             value = (data >> bit) & 1
             column = sequence.column(bit, word)
-            lines.append(f".ic v({probes.cell_node(row, column, 'q')})={{{value}*vsup}}"
-                         f" v({probes.cell_node(row, column, 'qb')})={{{1 - value}*vsup}}")
+            lines.append(f".ic v({probes.cell_node(row, column, 'q')})={{{value}*vsup}}")
     return "\n".join(lines) + "\n"
 
 
 def array_state():
-    """.ic of the 16 stand-alone columns of the leakage testbench: a checkerboard."""
+    """.ic of each cell's q in the 16 stand-alone columns of the leakage testbench: a checkerboard."""
     lines = []
     for column in range(probes.COLUMNS):
         for row in range(sequence.ROWS):
             value = (row + column) % 2
-            lines.append(f".ic v(xc{column}.xr{row}.q)={{{value}*vsup}} v(xc{column}.xr{row}.qb)={{{1 - value}*vsup}}")
+            lines.append(f".ic v(xc{column}.xr{row}.q)={{{value}*vsup}}")
     return "\n".join(lines) + "\n"
 
 

@@ -68,7 +68,8 @@ cblb3_alone blb3_alone 0 9.3f
 csbl_alone sbl_alone 0 {wire_sbl3}
 csblb_alone sblb_alone 0 {wire_sblb3}
 
-.tran 5p {t_on + window + 1n} 0 5p
+* steps of at most 10 ps: 5 ps moved the read charges by 0.03 % at most and the last, 0.04 fC, by 0.5 %
+.tran 5p {t_on + window + 1n} 0 10p
 
 * charge the cell draws from WL at half swing to SAE
 .meas tran charge_1 integ i(vbl_1) from={t_on} to={t_on + window}

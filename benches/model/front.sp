@@ -161,7 +161,8 @@ cwwl2 wwl2 0 37.2f
 cwwl3 wwl3 0 37.2f
 cpre pre_n 0 9.4f
 
-.tran 5p {t_end} 0 5p
+* steps of at most 10 ps: 5 ps moved no delay by more than 0.4 ps
+.tran 5p {t_end} 0 10p
 
 * clk to wl_en, wl_en to the far-end replica, the chain, and the WL edge
 .meas tran clk_up when v(clk)={vsup/2} rise=1

@@ -53,7 +53,8 @@ csbl3 sbl3 0 {wire_sbl3}
 csblb3 sblb3 0 {wire_sblb3}
 
 
-.tran 5p {t_rwl + 7n} 0 5p
+* steps of at most 10 ps: 5 ps moved no delay by more than 0.2 ps
+.tran 5p {t_rwl + 7n} 0 10p
 
 * SAE to the falling amplifier output, and that to dout, at each split
 .meas tran sae_up when v(sae)={vsup/2} rise=1
