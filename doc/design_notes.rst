@@ -885,3 +885,17 @@ CI past its 120 minutes on a slower machine
    decks now step at 10 ps at most. With both changes, ``signoff sim`` of the
    model bench at tt moved the model's access by 1 ps at most, the access
    agreement by 0.05 points and the split agreement by 0.01 points.
+
+   The whole ``.ci/run`` on a clean clone of revision e923b67, with both
+   changes, failed. The full-speed pattern runs at ss and fs had not ended
+   when the bench's 60-minute time-out stopped them, while those at tt, ff
+   and sf took 56 to 58 minutes and the low-voltage ones 55 to 65. The
+   low-voltage pattern run at ss was killed by the kernel for memory when a
+   seventh whole-macro run, started by hand outside CI, joined CI's six.
+   Every pattern run that ended counted no error and no flip, and the other
+   22 rows of the specification's configuration were met. The pattern
+   bench's time-out is now 90 minutes, as the low-voltage bench's is. On a
+   machine this slow the ten pattern runs alone, at most six side by side,
+   take two waves of about an hour each, so the whole run cannot end inside
+   CI's 120 minutes there, whatever the other benches cost. On the machine of
+   revision 9009981 the two waves took 75 minutes.
