@@ -864,16 +864,18 @@ CI past its 120 minutes on a slower machine
    half as slow again. Two costs that leave the waveforms alone were cut.
 
    Every whole-macro bench set the array by an ``.ic`` on both storage nodes
-   of each cell. With KLU, ngspice clears the row of every ``.ic`` node at
-   each iteration of the operating point by looking it up in every column,
-   and with 512 such nodes the operating point of the walk at tt took 122 s
+   of each cell. The operating point's load time grew with the number of
+   ``.ic`` nodes (the cause inside ngspice was not traced), and with 512 such
+   nodes the operating point of the walk at tt took 122 s
    against 164 s of transient analysis (the deck that ``signoff sim`` wrote,
    run by hand with ``rusage``, three runs side by side). Each cell's latch
    drives qb from q, so q alone is now set, in the model's decks too. The
    walk's operating point then took 47 s, ``signoff sim`` of the walk at tt
    gave every figure as before to the fifth digit, and that of the model
    bench at tt gave the same figures at 0 C and moved four at 85 C by
-   0.03 % at most.
+   0.03 % at most. In the CI run of revision e923b67 (below) the access at
+   ss, the leakage, the walk and the tt pattern came out within 0.01 % of the
+   run of b48db8b, and the power at 319.3 uW against 318.9.
 
    The model's clock and decoder, read-charge and sense-amplifier decks
    stepped at 5 ps at most over the whole run. At 10 ps the clock and
