@@ -901,3 +901,42 @@ CI past its 120 minutes on a slower machine
    take two waves of about an hour each, so the whole run cannot end inside
    CI's 120 minutes there, whatever the other benches cost. On the machine of
    revision 9009981 the two waves took 75 minutes.
+
+   A later study looked for CPU time that the waveforms could give up, on
+   the walk deck that CI wrote for revision e923b67 (made for ss and fs by
+   the corner's model includes, run by hand with ``rusage``, six side by
+   side unless noted). The walk at tt took 362 s alone and 375 s with five
+   beside it, so the runs barely slow each other and the machine's own
+   speed sets the time. Its operating point took 67 iterations of about
+   1.5 s each for the 256 ``.ic`` nodes, against 30 ms for a transient
+   iteration, and at ss the direct solution failed after 100 iterations
+   and gmin stepping took 80 more, 290 s of the run's 548 s.
+
+   - ``.option noopiter`` gave every figure of the walk at ss, of the
+     model's macro deck at tt, 0 C, 1.3 V and of the access at ss, 0 C to
+     the last printed digit. It took 21 to 30 % off those three runs, whose
+     direct solution fails, and added 8 % to the walk at tt, whose direct
+     solution converges. Over CI's whole-macro runs, about a quarter of
+     which fail it directly, that nets about 10 CPU-minutes, so it was left
+     out.
+   - chgtol=1e-13 halved the time steps but moved the order margins by up
+     to 370 ps and gave 25 order violations at fs, and xmu=0.4 took 6 % of
+     the steps and moved the margins by 130 to 190 ps.
+   - ``.nodeset`` on q in place of ``.ic`` flipped 128 cells at ss, where
+     gmin stepping released it.
+   - ``uic`` skipped the operating point (244 s against 362 s at tt), but
+     the supply that stepped on at 0 s raised a low node by 16 % of the
+     supply and broke the order checks in the first cycle.
+   - Sparse 1.3 in place of KLU spent more than five minutes on the
+     operating point at tt, against two.
+   - Each whole-macro run holds 3.6 GB, 0.77 MB for each kit transistor,
+     because every instance carries its own copy of the kit's binned
+     models. A compressed swap device (zram, lz4) stored that at 1.23 to 1
+     only, and with eight runs side by side the kernel killed one for
+     memory, so CI keeps six jobs.
+
+   The specification's configuration therefore needs about 750 CPU-minutes
+   on a machine of this speed, of which the ten pattern runs take about 500,
+   and six jobs give at most 720 in CI's 120 minutes. CI cannot end in time
+   on such a machine with the pattern that the specification sets at every
+   corner in both modes.
