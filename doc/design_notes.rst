@@ -904,13 +904,13 @@ CI past its 120 minutes on a slower machine
 
    A later study looked for CPU time that the waveforms could give up, on
    the walk deck that CI wrote for revision e923b67 (made for ss and fs by
-   the corner's model includes, run by hand with ``rusage``, six side by
-   side unless noted). The walk at tt took 362 s alone and 375 s with five
-   beside it, so the runs barely slow each other and the machine's own
-   speed sets the time. Its operating point took 67 iterations of about
-   1.5 s each for the 256 ``.ic`` nodes, against 30 ms for a transient
-   iteration, and at ss the direct solution failed after 100 iterations
-   and gmin stepping took 80 more, 290 s of the run's 548 s.
+   the corner's model includes, run by hand with ``rusage``, two to six side
+   by side). The walk at tt took 362 s alone and 375 s with five beside it,
+   so the runs barely slow each other and the machine's own speed sets the
+   time. Its operating point took 67 iterations of about 1.7 s each for the
+   256 ``.ic`` nodes, against 30 ms for a transient iteration, and at ss,
+   where the direct solution failed and gmin stepping followed, 180
+   iterations and 290 s of the run's 548 s.
 
    - ``.option noopiter`` gave every figure of the walk at ss, of the
      model's macro deck at tt, 0 C, 1.3 V and of the access at ss, 0 C to
@@ -920,8 +920,8 @@ CI past its 120 minutes on a slower machine
      which fail it directly, that nets about 10 CPU-minutes, so it was left
      out.
    - chgtol=1e-13 halved the time steps but moved the order margins by up
-     to 370 ps and gave 25 order violations at fs, and xmu=0.4 took 6 % of
-     the steps and moved the margins by 130 to 190 ps.
+     to 370 ps at tt and ss and gave 25 order violations at fs, and xmu=0.4
+     took 3 to 6 % off the steps and moved the margins by up to 200 ps.
    - ``.nodeset`` on q in place of ``.ic`` flipped 128 cells at ss, where
      gmin stepping released it.
    - ``uic`` skipped the operating point (244 s against 362 s at tt), but
