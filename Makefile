@@ -8,7 +8,7 @@ export TMPDIR := /tmp
 # Huge pages for the simulators' heaps, as in CI
 export GLIBC_TUNABLES ?= glibc.malloc.hugetlb=1
 
-.PHONY: all ctrl dp_half logic gmid stimulus requirements test walk pattern layout wires picture macro-picture lef crossings spread flow signoff clean
+.PHONY: all ctrl dp_half logic gmid stimulus requirements test walk pattern layout kit-drc wires picture macro-picture lef crossings spread flow signoff clean
 
 all: ctrl
 
@@ -69,6 +69,10 @@ pattern: ctrl layout
 # Drawn core, GDS under build/gds
 layout: requirements $(wildcard layout/*.py) $(FLOW_RESULTS)/6_final.gds
 	$(PYTHON) scripts/layout.py build/gds
+
+# The kit's KLayout DRC deck with its front-end rules on, over every drawn block
+kit-drc: layout
+	$(PYTHON) scripts/kit_drc.py build/gds build/kit_drc
 
 # Macro netlist with its wire loads from the drawn wires between the leaves, committed
 wires: ctrl layout

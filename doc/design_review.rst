@@ -345,3 +345,9 @@ whole macro's layout.
      - misleads a user
      - Documents name the view and its misses.
      - read, not a run
+   * - W11
+     - One LVTN spanned both mux legs, 0.11 um from the equaliser's
+       standard-threshold pfet (lvtn.3a, lvtn.3b); the sign-off's rules missed it.
+     - breaks the kit's rules
+     - An LVTN over each leg.
+     - ``make kit-drc`` and its planted fault

@@ -91,13 +91,16 @@ def draw_precharge_mux(cell, outputs):
     rect(cell, "met1", 0, -4.92, WIDTH, -4.69)
 
     # mux legs: bl | col_n | left output, right output | col_n | blb;
-    # low-Vt pfets of L 0.35 under LVTN, which covers the gates by 0.18
+    # low-Vt pfets of L 0.35, each gate under its own LVTN that covers it by
+    # 0.18 (lvtn.4b) and leaves the equaliser between the legs bare: its gate
+    # and diff lie 0.11 above the LVTN's top, so no LVTN may span that gap
+    # (0.18 to a gate, lvtn.3a; 0.235 to a pfet's source or drain, lvtn.3b)
     rect(cell, "diff", 1.35, -6.59, 2.3, -5.75)
     rect(cell, "diff", 2.94, -6.59, 3.89, -5.75)
     for x0, x1 in ((1.65, 2.0), (3.24, 3.59)):
         rect(cell, "poly", x0, -6.975, x1, -5.62)
+        rect(cell, "lvtn", x0 - 0.18, -6.77, x1 + 0.18, -5.57)
     rect(cell, "poly", 1.65, -6.975, 3.59, -6.825)
-    rect(cell, "lvtn", 1.47, -6.77, 3.77, -5.57)
     poly_contact(cell, CENTRE, -6.9, top="met1", horizontal=True)
     rect(cell, "met1", BREAK, -7.015, WIDTH - BREAK, -6.785)
 

@@ -48,7 +48,17 @@ quads and dummies at the ends. The core is 18.74 by 102.70 um, inside the
 bit group's pitch of four columns (20.96 um). The GDS goes to `build/gds/`. The cell is
 5.24 by 3.87 um at its pitch (20.28 um2); `signoff run
 signoff/bhars_core.toml` checks the cell and core with KLayout's and Magic's
-rules and netgen, and gives the cell's bounding box as 23.37 um2. The other
+rules and netgen, and gives the cell's bounding box as 23.37 um2. Its KLayout
+rules hold LVTN's width and spacing but not its distance to the gates it does
+not mark (lvtn.3a) or to a pfet's source or drain (lvtn.3b), nor its cover of
+the gates it marks (lvtn.4b), and Magic reads LVTN only where it marks a
+transistor. The kit's other KLayout deck, `sky130A.lydrc`, holds those rules
+in its front-end group, which it ships switched off. `make kit-drc`
+(`scripts/kit_drc.py`, run by CI) copies that deck with the group on, runs it
+over each drawn block alone (cell, column, core, array, both decoders and the
+delay) and over the whole macro, and fails on any error;
+`tests/test_kit_drc.py` draws the column with the planted fault
+`column_lvtn_spans_equaliser.patch` and asks that it find it. The other
 three columns of a bit group are `bhars_column`, drawn by the same functions
 without the sense amplifier (5.24 by 71.57 um); their mux legs end on met2 at
 the core's sense tracks. Every bench of the macro simulates the core and the
@@ -273,7 +283,8 @@ run. The datasheet is `doc/datasheet.rst`.
 ## Planted faults
 
 Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy
-of the project, and a short run of one row must fail on it.
+of the project, and a short run of one row must fail on it; the last, on a
+rule that `signoff run` does not hold, is applied by the project's tests.
 
 | Fault | Patch | Caught by |
 |---|---|---|
@@ -282,6 +293,7 @@ of the project, and a short run of one row must fail on it.
 | The controller releases precharge while the replica WL is still high | `controller_precharge_before_wl_falls.patch` | logic_bench, the controller's self-checking bench |
 | BL and BLB crossed at the drawn core's mux leg | `core_layout_crossed_bitlines.patch` | LVS of `signoff/bhars_core.toml` |
 | Row 5's WL strap reaches row 6's WL rail as well, across the vss rail between them | `row_decoder_strap_on_neighbour.patch` | LVS of `signoff/bhars_macro.toml` |
+| One LVTN spans both mux legs of the column and comes 0.11 um from the equaliser's standard-threshold pfet | `column_lvtn_spans_equaliser.patch` | `make kit-drc`'s deck, applied by `tests/test_kit_drc.py` to a copy of the layout scripts (lvtn.3a and lvtn.3b in bhars_column) |
 
 ## Rows that do not apply
 
@@ -301,7 +313,8 @@ cells, and judge no read before the first write of its address.
 The build needs ngspice 45, yosys with `read_slang`, Python 3 with the
 packages of `requirements.txt` (NumPy, pytest and gdstk, which `make
 requirements` installs), KLayout's Python module under `$PYTHON_EXE` for the
-picture, the SKY130 kit under `$PDK_ROOT` (sky130A), and `signoff`, the
+picture, the `klayout` command and `patch` for `make kit-drc` and its test,
+the SKY130 kit under `$PDK_ROOT` (sky130A), and `signoff`, the
 project's sign-off command, which runs Magic, netgen and KLayout for the drawn
 core. Only a `signoff run` whose last line reads `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failed item stands in `signoff/pending`, with
